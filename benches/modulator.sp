@@ -1,0 +1,86 @@
+ALAMID modulator, +0.2 V differential input, 256-clock record after reset
+.include ../netlist/ota1.sp
+.include ../netlist/ota2.sp
+.include ../netlist/integrator1.sp
+.include ../netlist/integrator2.sp
+.include ../netlist/modulator.sp
+
+.param vin=0.2
+.param period=500n
+.param trelease=5u
+
+* supply and references
+vdd vdd 0 {vdd}
+vrp vrp 0 {vrefp}
+lrp vrp vrp1 1n
+rrp vrp1 vrefp 10
+vrn vrn 0 {vrefn}
+lrn vrn vrn1 1n
+rrn vrn1 vrefn 10
+
+* input through the source impedance
+vip ip 0 {vcm + vin/2}
+vim im 0 {vcm - vin/2}
+rip ip inp 1k
+rim im inn 1k
+
+* clock and logic pins, 50 ohm and 1 ns edges
+vclk clk0 0 pulse(0 {vdd} {period/2} 1n 1n {period/2 - 1n} {period})
+rclk clk0 clk 50
+vrst rst0 0 pwl(0 {vdd} {trelease} {vdd} {trelease + 1n} 0)
+rrst rst0 rst 50
+vcal cal0 0 0
+rcal cal0 cal 50
+vt5 t50 0 {vdd}
+rt5 t50 t5 50
+vt4 t40 0 0
+rt4 t40 t4 50
+vt3 t30 0 0
+rt3 t30 t3 50
+vt2 t20 0 0
+rt2 t20 t2 50
+vt1 t10 0 0
+rt1 t10 t1 50
+vt0 t00 0 0
+rt0 t00 t0 50
+
+xdut vdd 0 inp inn vrefp vrefn clk rst cal t0 t1 t2 t3 t4 t5 bit modulator
+
+* next-stage load on the bit
+cbit bit 0 20f
+
+.control
+set num_threads=1
+save bit vdd vrp vrn vdd#branch vrp#branch vrn#branch xdut.xint2.sump xdut.xint2.sumn
+tran 1n 133.5u 0 5n
+
+* one bit a clock, read late in phase 1
+let vsup = v(vdd)[0]
+let ones = 0
+let k = 0
+while k < 256
+  let tsample = 5.45e-6 + k*5e-7
+  meas tran vb find v(bit) at=$&tsample
+  if vb > vsup/2
+    let ones = ones + 1
+  end
+  let k = k + 1
+end
+let density = ones/256
+echo "ones = $&ones"
+echo "density = $&density"
+
+* power over the record, supply and references
+meas tran idd avg vdd#branch from=5.25u to=133.25u
+meas tran irp avg vrp#branch from=5.25u to=133.25u
+meas tran irn avg vrn#branch from=5.25u to=133.25u
+let power_mw = -1e3*(vsup*idd + v(vrp)[0]*irp + v(vrn)[0]*irn)
+echo "power_mw = $&power_mw"
+
+* summing-node common mode of the second op-amp
+meas tran sum2p avg xdut.xint2.sump from=5.25u to=133.25u
+meas tran sum2n avg xdut.xint2.sumn from=5.25u to=133.25u
+let sum2_cm_mv = 500*(sum2p + sum2n)
+echo "sum2_cm_mv = $&sum2_cm_mv"
+.endc
+.end
