@@ -15,6 +15,8 @@ NETLISTS := $(CELLS:%=build/cells/%.spice)
 
 all: cells
 
+include cells/schematics.mk
+
 cells: $(NETLISTS)
 
 build/cells/%.spice: cells/%.sch $(wildcard cells/*.sym)

@@ -5,18 +5,25 @@ ALAMID modulator, +0.2 V differential input, 256-clock record after reset
 .include ../netlist/integrator2.sp
 .include ../netlist/modulator.sp
 
+* damped trapezoidal steps with a loose truncation tolerance keep the 266 clocks near
+* 3 CPU minutes, and the damping stops the ringing that gear and plain trap meet at the
+* reference inductors
+.option method=trap xmu=0.3 reltol=1e-3 trtol=20
+
 .param vin=0.2
 .param period=500n
 .param trelease=5u
 
-* supply and references
+* supply and references, 1 pF of board trace between the bond wire and the series resistor
 vdd vdd 0 {vdd}
 vrp vrp 0 {vrefp}
 lrp vrp vrp1 1n
 rrp vrp1 vrefp 10
+crp vrp1 0 1p
 vrn vrn 0 {vrefn}
 lrn vrn vrn1 1n
 rrn vrn1 vrefn 10
+crn vrn1 0 1p
 
 * input through the source impedance
 vip ip 0 {vcm + vin/2}
@@ -52,29 +59,34 @@ cbit bit 0 20f
 .control
 set num_threads=1
 save bit vdd vrp vrn vdd#branch vrp#branch vrn#branch xdut.xint2.sump xdut.xint2.sumn
-tran 1n 133.5u 0 5n
+tran 20n 133.5u
 
-* one bit a clock, read late in phase 1
+* one bit a clock, read late in phase 1 on a 20 ns grid
 let vsup = v(vdd)[0]
+set vsup = "$&vsup"
+linearize v(bit)
+let first = 272
 let ones = 0
 let k = 0
-while k < 256
-  let tsample = 5.45e-6 + k*5e-7
-  meas tran vb find v(bit) at=$&tsample
-  if vb > vsup/2
+while k lt 256
+  let index = first + 25 * k
+  if v(bit)[index] gt $vsup / 2
     let ones = ones + 1
   end
   let k = k + 1
 end
-let density = ones/256
-echo "ones = $&ones"
-echo "density = $&density"
+let density = ones / 256
+set ones = "$&ones"
+set density = "$&density"
+setplot tran1
+echo "ones = $ones"
+echo "density = $density"
 
 * power over the record, supply and references
 meas tran idd avg vdd#branch from=5.25u to=133.25u
 meas tran irp avg vrp#branch from=5.25u to=133.25u
 meas tran irn avg vrn#branch from=5.25u to=133.25u
-let power_mw = -1e3*(vsup*idd + v(vrp)[0]*irp + v(vrn)[0]*irn)
+let power_mw = -1e3 * ($vsup * idd + v(vrp)[0] * irp + v(vrn)[0] * irn)
 echo "power_mw = $&power_mw"
 
 * summing-node common mode of the second op-amp

@@ -10,15 +10,15 @@ C {iopin.sym} -600 -120 0 0 {name=p3 lab=ib1}
 C {iopin.sym} -600 -80 0 0 {name=p4 lab=ib2}
 C {iopin.sym} -600 -40 0 0 {name=p5 lab=ibt}
 C {sg13g2_pr/sg13_lv_pmos.sym} 0 -200 0 0 {name=M1 l=2u w=8u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 20 -230 0 1 {name=l1 lab=vdd}
+C {lab_pin.sym} 20 -170 0 1 {name=l1 lab=pbias}
 C {lab_pin.sym} -20 -200 0 0 {name=l2 lab=pbias}
-C {lab_pin.sym} 20 -170 0 1 {name=l3 lab=pbias}
+C {lab_pin.sym} 20 -230 0 1 {name=l3 lab=vdd}
 C {lab_pin.sym} 20 -200 0 1 {name=l4 lab=vdd}
 T {long l for mirror accuracy} 40 -260 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 200 -200 0 0 {name=M2 l=2u w=8u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 220 -230 0 1 {name=l5 lab=vdd}
+C {lab_pin.sym} 220 -170 0 1 {name=l5 lab=nbias}
 C {lab_pin.sym} 180 -200 0 0 {name=l6 lab=pbias}
-C {lab_pin.sym} 220 -170 0 1 {name=l7 lab=nbias}
+C {lab_pin.sym} 220 -230 0 1 {name=l7 lab=vdd}
 C {lab_pin.sym} 220 -200 0 1 {name=l8 lab=vdd}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 0 0 0 {name=M3 l=2u w=16.0u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 -30 0 1 {name=l9 lab=pbias}
@@ -37,9 +37,9 @@ C {lab_pin.sym} 0 170 0 1 {name=l17 lab=degen}
 C {lab_pin.sym} 0 230 0 1 {name=l18 lab=vss}
 T {sets gm of the unit to about 1/r} 40 140 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 400 -200 0 0 {name=M5 l=20u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 420 -230 0 1 {name=l19 lab=vdd}
+C {lab_pin.sym} 420 -170 0 1 {name=l19 lab=start}
 C {lab_pin.sym} 380 -200 0 0 {name=l20 lab=vss}
-C {lab_pin.sym} 420 -170 0 1 {name=l21 lab=start}
+C {lab_pin.sym} 420 -230 0 1 {name=l21 lab=vdd}
 C {lab_pin.sym} 420 -200 0 1 {name=l22 lab=vdd}
 T {weak pull-up, under 0.5 uA} 440 -260 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 400 0 0 0 {name=M6 l=2u w=8u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
@@ -84,3 +84,4 @@ C {lab_pin.sym} 1640 30 0 1 {name=l48 lab=vss}
 C {capa.sym} 1760 0 0 0 {name=cw4 value=2f}
 C {lab_pin.sym} 1760 -30 0 1 {name=l49 lab=start}
 C {lab_pin.sym} 1760 30 0 1 {name=l50 lab=vss}
+T {typed out by cells/bias.tcl, edit that file} -600 -280 0 0 0.2 0.2 {}

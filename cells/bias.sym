@@ -7,24 +7,24 @@ template="name=x1"
 V {}
 S {}
 E {}
-L 4 -60 -10 60 -10 {}
-L 4 -60 110 60 110 {}
-L 4 -60 -10 -60 110 {}
-L 4 60 -10 60 110 {}
-L 7 -80 10 -60 10 {}
-B 5 -82.5 7.5 -77.5 12.5 {name=vdd dir=inout}
-T {vdd} -55 4 0 0 0.15 0.15 {}
-L 7 -80 30 -60 30 {}
-B 5 -82.5 27.5 -77.5 32.5 {name=vss dir=inout}
-T {vss} -55 24 0 0 0.15 0.15 {}
-L 7 -80 50 -60 50 {}
-B 5 -82.5 47.5 -77.5 52.5 {name=ib1 dir=inout}
-T {ib1} -55 44 0 0 0.15 0.15 {}
-L 7 -80 70 -60 70 {}
-B 5 -82.5 67.5 -77.5 72.5 {name=ib2 dir=inout}
-T {ib2} -55 64 0 0 0.15 0.15 {}
-L 7 -80 90 -60 90 {}
-B 5 -82.5 87.5 -77.5 92.5 {name=ibt dir=inout}
-T {ibt} -55 84 0 0 0.15 0.15 {}
-T {@symname} -50 120 0 0 0.2 0.2 {}
-T {@name} -50 -30 0 0 0.2 0.2 {}
+L 4 -80 -20 80 -20 {}
+L 4 -80 120 80 120 {}
+L 4 -80 -20 -80 120 {}
+L 4 80 -20 80 120 {}
+B 5 -102.5 -2.5 -97.5 2.5 {name=vdd dir=inout}
+B 5 -102.5 17.5 -97.5 22.5 {name=vss dir=inout}
+B 5 -102.5 37.5 -97.5 42.5 {name=ib1 dir=inout}
+B 5 -102.5 57.5 -97.5 62.5 {name=ib2 dir=inout}
+B 5 -102.5 77.5 -97.5 82.5 {name=ibt dir=inout}
+L 4 -100 0 -80 0 {}
+T {vdd} -75 -6 0 0 0.15 0.15 {}
+L 4 -100 20 -80 20 {}
+T {vss} -75 14 0 0 0.15 0.15 {}
+L 4 -100 40 -80 40 {}
+T {ib1} -75 34 0 0 0.15 0.15 {}
+L 4 -100 60 -80 60 {}
+T {ib2} -75 54 0 0 0.15 0.15 {}
+L 4 -100 80 -80 80 {}
+T {ibt} -75 74 0 0 0.15 0.15 {}
+T {@symname} -40 -45 0 0 0.2 0.2 {}
+T {@name} -40 125 0 0 0.2 0.2 {}

@@ -7,48 +7,48 @@ template="name=x1"
 V {}
 S {}
 E {}
-L 4 -60 -10 60 -10 {}
-L 4 -60 270 60 270 {}
-L 4 -60 -10 -60 270 {}
-L 4 60 -10 60 270 {}
-L 7 -80 10 -60 10 {}
-B 5 -82.5 7.5 -77.5 12.5 {name=vdd dir=inout}
-T {vdd} -55 4 0 0 0.15 0.15 {}
-L 7 -80 30 -60 30 {}
-B 5 -82.5 27.5 -77.5 32.5 {name=vss dir=inout}
-T {vss} -55 24 0 0 0.15 0.15 {}
-L 7 -80 50 -60 50 {}
-B 5 -82.5 47.5 -77.5 52.5 {name=outp dir=inout}
-T {outp} -55 44 0 0 0.15 0.15 {}
-L 7 -80 70 -60 70 {}
-B 5 -82.5 67.5 -77.5 72.5 {name=outn dir=inout}
-T {outn} -55 64 0 0 0.15 0.15 {}
-L 7 -80 90 -60 90 {}
-B 5 -82.5 87.5 -77.5 92.5 {name=cmctl dir=out}
-T {cmctl} -55 84 0 0 0.15 0.15 {}
-L 7 -80 110 -60 110 {}
-B 5 -82.5 107.5 -77.5 112.5 {name=cmref dir=in}
-T {cmref} -55 104 0 0 0.15 0.15 {}
-L 7 -80 130 -60 130 {}
-B 5 -82.5 127.5 -77.5 132.5 {name=vcmo dir=in}
-T {vcmo} -55 124 0 0 0.15 0.15 {}
-L 7 -80 150 -60 150 {}
-B 5 -82.5 147.5 -77.5 152.5 {name=p1 dir=in}
-T {p1} -55 144 0 0 0.15 0.15 {}
-L 7 -80 170 -60 170 {}
-B 5 -82.5 167.5 -77.5 172.5 {name=p1b dir=in}
-T {p1b} -55 164 0 0 0.15 0.15 {}
-L 7 -80 190 -60 190 {}
-B 5 -82.5 187.5 -77.5 192.5 {name=p2 dir=in}
-T {p2} -55 184 0 0 0.15 0.15 {}
-L 7 -80 210 -60 210 {}
-B 5 -82.5 207.5 -77.5 212.5 {name=p2b dir=in}
-T {p2b} -55 204 0 0 0.15 0.15 {}
-L 7 -80 230 -60 230 {}
-B 5 -82.5 227.5 -77.5 232.5 {name=rs dir=in}
-T {rs} -55 224 0 0 0.15 0.15 {}
-L 7 -80 250 -60 250 {}
-B 5 -82.5 247.5 -77.5 252.5 {name=rsb dir=in}
-T {rsb} -55 244 0 0 0.15 0.15 {}
-T {@symname} -50 280 0 0 0.2 0.2 {}
-T {@name} -50 -30 0 0 0.2 0.2 {}
+L 4 -80 -20 80 -20 {}
+L 4 -80 260 80 260 {}
+L 4 -80 -20 -80 260 {}
+L 4 80 -20 80 260 {}
+B 5 -102.5 -2.5 -97.5 2.5 {name=vdd dir=inout}
+B 5 -102.5 17.5 -97.5 22.5 {name=vss dir=inout}
+B 5 -102.5 37.5 -97.5 42.5 {name=outp dir=inout}
+B 5 -102.5 57.5 -97.5 62.5 {name=outn dir=inout}
+B 5 97.5 -2.5 102.5 2.5 {name=cmctl dir=out}
+B 5 -102.5 77.5 -97.5 82.5 {name=cmref dir=in}
+B 5 -102.5 97.5 -97.5 102.5 {name=vcmo dir=in}
+B 5 -102.5 117.5 -97.5 122.5 {name=p1 dir=in}
+B 5 -102.5 137.5 -97.5 142.5 {name=p1b dir=in}
+B 5 -102.5 157.5 -97.5 162.5 {name=p2 dir=in}
+B 5 -102.5 177.5 -97.5 182.5 {name=p2b dir=in}
+B 5 -102.5 197.5 -97.5 202.5 {name=rs dir=in}
+B 5 -102.5 217.5 -97.5 222.5 {name=rsb dir=in}
+L 4 -100 0 -80 0 {}
+T {vdd} -75 -6 0 0 0.15 0.15 {}
+L 4 -100 20 -80 20 {}
+T {vss} -75 14 0 0 0.15 0.15 {}
+L 4 -100 40 -80 40 {}
+T {outp} -75 34 0 0 0.15 0.15 {}
+L 4 -100 60 -80 60 {}
+T {outn} -75 54 0 0 0.15 0.15 {}
+L 4 80 0 100 0 {}
+T {cmctl} 75 -6 0 1 0.15 0.15 {}
+L 4 -100 80 -80 80 {}
+T {cmref} -75 74 0 0 0.15 0.15 {}
+L 4 -100 100 -80 100 {}
+T {vcmo} -75 94 0 0 0.15 0.15 {}
+L 4 -100 120 -80 120 {}
+T {p1} -75 114 0 0 0.15 0.15 {}
+L 4 -100 140 -80 140 {}
+T {p1b} -75 134 0 0 0.15 0.15 {}
+L 4 -100 160 -80 160 {}
+T {p2} -75 154 0 0 0.15 0.15 {}
+L 4 -100 180 -80 180 {}
+T {p2b} -75 174 0 0 0.15 0.15 {}
+L 4 -100 200 -80 200 {}
+T {rs} -75 194 0 0 0.15 0.15 {}
+L 4 -100 220 -80 220 {}
+T {rsb} -75 214 0 0 0.15 0.15 {}
+T {@symname} -40 -45 0 0 0.2 0.2 {}
+T {@name} -40 265 0 0 0.2 0.2 {}

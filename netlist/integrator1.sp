@@ -8,14 +8,14 @@
 xota vdd vss sumn sump outp outn vcmo vcmi p1 p1b p2 p2b rs rsb ibias ibtrim t0 t1 t2 t3 t4 t5 ota1
 
 * p-side bottom plate
-xsinp inp botp si sib vdd vss tgate wn=2u wp=4u
-xscp vcmo botp sc scb vdd vss tgate wn=2u wp=4u
+xsinp inp botp si sib vdd vss tgate wn=8u wp=16u
+xscp vcmo botp sc scb vdd vss tgate wn=8u wp=16u
 xrhp vrefp botp fh fhb vdd vss tgate wn=2u wp=4u
 xrlp vrefn botp fl flb vdd vss tgate wn=2u wp=4u
 
 * n-side bottom plate
-xsinn inn botn si sib vdd vss tgate wn=2u wp=4u
-xscn vcmo botn sc scb vdd vss tgate wn=2u wp=4u
+xsinn inn botn si sib vdd vss tgate wn=8u wp=16u
+xscn vcmo botn sc scb vdd vss tgate wn=8u wp=16u
 xrhn vrefn botn fh fhb vdd vss tgate wn=2u wp=4u
 xrln vrefp botn fl flb vdd vss tgate wn=2u wp=4u
 
@@ -28,7 +28,7 @@ xttn topn sumn p2 p2b vdd vss tgate wn=1u wp=2u
 * reset: summing nodes to vcmi, outputs shorted
 xrsp vcmi sump rs rsb vdd vss tgate wn=1u wp=2u
 xrsn vcmi sumn rs rsb vdd vss tgate wn=1u wp=2u
-xrso outp outn rs rsb vdd vss tgate wn=2u wp=4u
+xrso outp outn rs rsb vdd vss tgate wn=4u wp=8u
 
 * Cs1, four 0.3 pF units a side
 xcsp1 topp botp cap_cmim w=14.1u l=14.1u

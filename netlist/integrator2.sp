@@ -6,18 +6,18 @@
 xota vdd vss sumn sump outp outn vcmo p1 p1b p2 p2b rs rsb ibias ota2
 
 * Cs2 bottom plates: x1 in phase 1, vcmo in phase 2
-xsinp inp sbotp p1d p1db vdd vss tgate wn=1u wp=2u
-xscmp vcmo sbotp p2d p2db vdd vss tgate wn=1u wp=2u
-xsinn inn sbotn p1d p1db vdd vss tgate wn=1u wp=2u
-xscmn vcmo sbotn p2d p2db vdd vss tgate wn=1u wp=2u
+xsinp inp sbotp p1d p1db vdd vss tgate wn=4u wp=8u
+xscmp vcmo sbotp p2d p2db vdd vss tgate wn=4u wp=8u
+xsinn inn sbotn p1d p1db vdd vss tgate wn=4u wp=8u
+xscmn vcmo sbotn p2d p2db vdd vss tgate wn=4u wp=8u
 
 * Cd2 bottom plates: vcmo in phase 1, a reference in phase 2
-xdcmp vcmo dbotp p1d p1db vdd vss tgate wn=1u wp=2u
-xdrhp vrefp dbotp fh fhb vdd vss tgate wn=1u wp=2u
-xdrlp vrefn dbotp fl flb vdd vss tgate wn=1u wp=2u
-xdcmn vcmo dbotn p1d p1db vdd vss tgate wn=1u wp=2u
-xdrhn vrefn dbotn fh fhb vdd vss tgate wn=1u wp=2u
-xdrln vrefp dbotn fl flb vdd vss tgate wn=1u wp=2u
+xdcmp vcmo dbotp p1d p1db vdd vss tgate wn=4u wp=8u
+xdrhp vrefp dbotp fh fhb vdd vss tgate wn=2u wp=4u
+xdrlp vrefn dbotp fl flb vdd vss tgate wn=2u wp=4u
+xdcmn vcmo dbotn p1d p1db vdd vss tgate wn=4u wp=8u
+xdrhn vrefn dbotn fh fhb vdd vss tgate wn=2u wp=4u
+xdrln vrefp dbotn fl flb vdd vss tgate wn=2u wp=4u
 
 * top plates, precharged to vcmi
 xtcp vcmi topp p1 p1b vdd vss tgate wn=1u wp=2u
@@ -28,7 +28,7 @@ xttn topn sumn p2 p2b vdd vss tgate wn=1u wp=2u
 * reset
 xrsp vcmi sump rs rsb vdd vss tgate wn=1u wp=2u
 xrsn vcmi sumn rs rsb vdd vss tgate wn=1u wp=2u
-xrso outp outn rs rsb vdd vss tgate wn=1u wp=2u
+xrso outp outn rs rsb vdd vss tgate wn=4u wp=8u
 
 * Cs2 and Cd2 share the top plate
 xcsp1 topp sbotp cap_cmim w=14.1u l=14.1u

@@ -22,7 +22,7 @@ cqb qb 0 10f
 
 .control
 set num_threads=1
-save v(clk) v(q) v(qb) v(vdd) i(vdd)
+save v(clk) v(q) v(qb) v(vdd) i(vdd) v(inp) v(inp_src)
 tran 20p 4.6u
 
 let half = v(vdd)[0] / 2
@@ -31,7 +31,7 @@ let low = 0.1 * v(vdd)[0]
 let worst = 0
 let errors = 0
 let cycle = 1
-while cycle <= 8
+while cycle le 8
   let edge = cycle + 1
   let tstrobe = -1
   meas tran tstrobe when v(clk)=$&half rise=$&edge
@@ -45,24 +45,29 @@ while cycle <= 8
   end
   meas tran qsample find v(q) at=$&tsample
   let expected = cycle % 2
-  if tstrobe < 0 | tsettle < tstrobe | tsettle > tsample
+  if tstrobe lt 0 or tsettle lt tstrobe or tsettle gt tsample
     let errors = errors + 1
   else
-    if (qsample > half) != expected
+    let decision = qsample gt half
+    if decision ne expected
       let errors = errors + 1
     end
-    if tsettle - tstrobe > worst
+    if tsettle - tstrobe gt worst
       let worst = tsettle - tstrobe
     end
   end
   let cycle = cycle + 1
 end
 
+* kickback through the 1 kOhm source
+let kick = vecmax(abs(v(inp) - v(inp_src))) * 1e3
+
 meas tran iavg avg i(vdd) from=600n to=4.6u
 let resolve = worst * 1e9
 let idd = -iavg * 1e6
 echo "resolve_ns = $&resolve"
 echo "errors = $&errors"
+echo "kickback_mv = $&kick"
 echo "idd_ua = $&idd"
 .endc
 .end

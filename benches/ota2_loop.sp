@@ -1,0 +1,67 @@
+second op-amp loop with its cmfb, bias, integrator load and the comparator
+
+.option method=gear reltol=1e-4
+
+vsup vdd 0 {vdd}
+vsupb vddb 0 {vdd}
+
+xbias vddb 0 ib1 ib2 ibt bias
+vib1 vddb ib1 0
+vibt vddb ibt 0
+
+* ota2 taken apart so that the loops can be broken
+xota vdd 0 gatep gaten outp outn ctlgate cmref ib2 x1p x1n ota
+xcmfb vdd 0 outp outn ctl cmref vcmo p1 p1b p2 p2b rs rsb cmfb
+
+* references
+vcmosrc vcmos 0 {vcm}
+rcmo vcmos vcmol 10
+lcmo vcmol vcmo 1n
+vcmisrc vcmis 0 {vcm / 2}
+rcmi vcmis vcmil 10
+lcmi vcmil vcmi 1n
+vrefnsrc vrefns 0 {vrefn}
+rrefn vrefns vrefnl 10
+lrefn vrefnl vrefn 1n
+
+* clocks start in phase 2 so that .op and .ac hold it
+vp1 p1s 0 pulse(0 {vdd} 249n 1n 1n 244n 500n)
+vp1b p1bs 0 pulse({vdd} 0 249n 1n 1n 244n 500n)
+vp2 p2s 0 pulse({vdd} 0 244n 1n 1n 254n 500n)
+vp2b p2bs 0 pulse(0 {vdd} 244n 1n 1n 254n 500n)
+vrs rss 0 0
+vrsb rsbs 0 {vdd}
+rp1 p1s p1 50
+rp1b p1bs p1b 50
+rp2 p2s p2 50
+rp2b p2bs p2b 50
+rrs rss rs 50
+rrsb rsbs rsb 50
+
+* integrator 2 in phase 2: Cs2 at vcmo, Cd2 at a reference, Ci2, and the comparator
+xtopp topp sump p2 p2b vdd 0 tgate wn=1u wp=2u
+xtopn topn sumn p2 p2b vdd 0 tgate wn=1u wp=2u
+xsbotp sbotp vcmo p2 p2b vdd 0 tgate wn=4u wp=8u
+xsbotn sbotn vcmo p2 p2b vdd 0 tgate wn=4u wp=8u
+xdbotp dbotp vrefn p2 p2b vdd 0 tgate wn=2u wp=4u
+xdbotn dbotn vrefn p2 p2b vdd 0 tgate wn=2u wp=4u
+xcs2p topp sbotp cap_cmim w=19.95u l=19.95u
+xcs2n topn sbotn cap_cmim w=19.95u l=19.95u
+xcd2p topp dbotp cap_cmim w=14.1u l=14.1u
+xcd2n topn dbotn cap_cmim w=14.1u l=14.1u
+xci2p sump outn cap_cmim w=28.23u l=28.23u
+xci2n sumn outp cap_cmim w=28.23u l=28.23u
+xcmp vdd 0 outp outn p1 q qb comparator
+cwirep outp 0 30f
+cwiren outn 0 30f
+
+* loop breaks at the input gates and at the cmctl gate
+vinjp gatep sump dc 0 ac 0.5
+vinjn gaten sumn dc 0 ac 0.5 180
+vinjc ctlgate ctl dc 0 ac 0
+
+* dc ties as in ota1_loop
+.include loop_ties.inc
+
+.include loop_measure.inc
+.end

@@ -1,0 +1,125 @@
+ALAMID start-up: supply ramp from 0 V with reset held, and the bias from its zero-current state
+.include ../netlist/ota1.sp
+.include ../netlist/ota2.sp
+.include ../netlist/integrator1.sp
+.include ../netlist/integrator2.sp
+.include ../netlist/modulator.sp
+
+.option method=trap xmu=0.3 reltol=1e-3 trtol=20
+
+.param period=500n
+
+* supply and references ramp together from 0 V in 10 us, 1 pF of board trace between
+* the bond wire and the series resistor
+vdd vdd 0 pwl(0 0 10u {vdd})
+vrp vrp 0 pwl(0 0 10u {vrefp})
+lrp vrp vrp1 1n
+rrp vrp1 vrefp 10
+crp vrp1 0 1p
+vrn vrn 0 pwl(0 0 10u {vrefn})
+lrn vrn vrn1 1n
+rrn vrn1 vrefn 10
+crn vrn1 0 1p
+
+* inputs at the common mode
+vin vi 0 pwl(0 0 10u {vcm})
+rip vi inp 1k
+rim vi inn 1k
+
+* logic pins swing with the supply, 50 ohm and 1 ns edges
+vclkunit clku 0 pulse(0 1 {period/2} 1n 1n {period/2 - 1n} {period})
+eclk clk0 0 value={v(vdd) * v(clku)}
+rclk clk0 clk 50
+vrstunit rstu 0 pwl(0 1 12u 1 12.001u 0)
+erst rst0 0 value={v(vdd) * v(rstu)}
+rrst rst0 rst 50
+ehigh high 0 value={v(vdd)}
+rt5 high t5 50
+rcal 0 cal 50
+rt4 0 t4 50
+rt3 0 t3 50
+rt2 0 t2 50
+rt1 0 t1 50
+rt0 0 t0 50
+
+xdut vdd 0 inp inn vrefp vrefn clk rst cal t0 t1 t2 t3 t4 t5 bit modulator
+cbit bit 0 20f
+
+* a second bias on a steady supply, held in its zero-current state at the start
+vdds vdds 0 {vdd}
+xbias vdds 0 ob1 ob2 obt bias
+xload1 ob1 ob1 vdds vdds sg13_lv_pmos w=20u l=1u ng=4
+xload2 ob2 ob2 vdds vdds sg13_lv_pmos w=20u l=1u ng=4
+xloadt obt obt vdds vdds sg13_lv_pmos w=4u l=1u
+.ic v(xbias.pbias)={vdd} v(xbias.nbias)=0 v(xbias.degen)=0 v(ob1)={vdd} v(ob2)={vdd} v(obt)={vdd}
+
+.control
+set num_threads=1
+save vdd xbias.degen xdut.xbias.degen xdut.x1p xdut.x1n xdut.x2p xdut.x2n
++ xdut.xint1.sump xdut.xint1.sumn xdut.xint2.sump xdut.xint2.sumn
+tran 20n 34u
+
+* every quantity read once a clock, late in phase 1, where the outputs are held
+let bias = v(xdut.xbias.degen)
+let cm1 = (v(xdut.x1p) + v(xdut.x1n)) / 2
+let cm2 = (v(xdut.x2p) + v(xdut.x2n)) / 2
+let sum1 = (v(xdut.xint1.sump) + v(xdut.xint1.sumn)) / 2
+let sum2 = (v(xdut.xint2.sump) + v(xdut.xint2.sumn)) / 2
+let clocks = 67
+let steady = v(xbias.degen)
+linearize bias cm1 cm2 sum1 sum2 steady
+let bias_s = vector(67)
+let cm1_s = vector(67)
+let cm2_s = vector(67)
+let sum1_s = vector(67)
+let sum2_s = vector(67)
+let tsample = 440n + 500n * vector(67)
+let k = 0
+while k lt clocks
+  let index = 22 + 25 * k
+  let bias_s[k] = bias[index]
+  let cm1_s[k] = cm1[index]
+  let cm2_s[k] = cm2[index]
+  let sum1_s[k] = sum1[index]
+  let sum2_s[k] = sum2[index]
+  let k = k + 1
+end
+let final_index = 1672
+let steady_end = steady[final_index]
+
+* the steady-supply bias must leave its zero-current state
+let last = 66
+let bias_end = bias_s[last]
+let bias_starts = 0
+if steady_end gt 0.5 * bias_end
+  let bias_starts = 1
+end
+echo "bias_starts = $&bias_starts"
+if bias_starts lt 1
+  echo "bias on a steady supply stayed in its zero-current state"
+  quit 1
+end
+
+* last clock at which anything is out of its band: 5 % for the bias, 20 mV for the common modes
+let e = abs(bias_s / bias_end - 1) / 0.05
+let e = e + (abs(cm1_s - cm1_s[last]) / 0.02 gt e) * (abs(cm1_s - cm1_s[last]) / 0.02 - e)
+let e = e + (abs(cm2_s - cm2_s[last]) / 0.02 gt e) * (abs(cm2_s - cm2_s[last]) / 0.02 - e)
+let e = e + (abs(sum1_s - sum1_s[last]) / 0.02 gt e) * (abs(sum1_s - sum1_s[last]) / 0.02 - e)
+let e = e + (abs(sum2_s - sum2_s[last]) / 0.02 gt e) * (abs(sum2_s - sum2_s[last]) / 0.02 - e)
+let k = 0
+let t_settled = tsample[0]
+while k lt clocks
+  if e[k] gt 1
+    let t_settled = tsample[k] + 500n
+  end
+  let k = k + 1
+end
+let settle_us = (t_settled - 10u) * 1e6
+let cm1_mv = 1000 * cm1_s[last]
+let cm2_mv = 1000 * cm2_s[last]
+let sum1_mv = 1000 * sum1_s[last]
+let sum2_mv = 1000 * sum2_s[last]
+let release_us = 2
+print settle_us release_us cm1_mv cm2_mv sum1_mv sum2_mv
+.endc
+.end
