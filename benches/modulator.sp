@@ -5,25 +5,21 @@ ALAMID modulator, +0.2 V differential input, 256-clock record after reset
 .include ../netlist/integrator2.sp
 .include ../netlist/modulator.sp
 
-* damped trapezoidal steps with a loose truncation tolerance keep the 266 clocks near
-* 3 CPU minutes, and the damping stops the ringing that gear and plain trap meet at the
-* reference inductors
-.option method=trap xmu=0.3 reltol=1e-3 trtol=20
+* a loose truncation tolerance keeps the 266 clocks near 6 CPU minutes, and a 10 ns
+* step limit keeps the solver from stalling at the switching edges
+.option method=gear reltol=1e-3 trtol=20
 
 .param vin=0.2
 .param period=500n
 .param trelease=5u
 
-* supply and references, 1 pF of board trace between the bond wire and the series resistor
+* supply and references through 10 ohm; the 1 nH bond wire is left out because ngspice
+* stalls on it at reference switching edges (timestep too small, on the inductor node)
 vdd vdd 0 {vdd}
 vrp vrp 0 {vrefp}
-lrp vrp vrp1 1n
-rrp vrp1 vrefp 10
-crp vrp1 0 1p
+rrp vrp vrefp 10
 vrn vrn 0 {vrefn}
-lrn vrn vrn1 1n
-rrn vrn1 vrefn 10
-crn vrn1 0 1p
+rrn vrn vrefn 10
 
 * input through the source impedance
 vip ip 0 {vcm + vin/2}
@@ -59,7 +55,7 @@ cbit bit 0 20f
 .control
 set num_threads=1
 save bit vdd vrp vrn vdd#branch vrp#branch vrn#branch xdut.xint2.sump xdut.xint2.sumn
-tran 20n 133.5u
+tran 20n 133.5u 0 10n
 
 * one bit a clock, read late in phase 1 on a 20 ns grid
 let vsup = v(vdd)[0]

@@ -5,21 +5,17 @@ ALAMID start-up: supply ramp from 0 V with reset held, and the bias from its zer
 .include ../netlist/integrator2.sp
 .include ../netlist/modulator.sp
 
-.option method=trap xmu=0.3 reltol=1e-3 trtol=20
+.option method=gear reltol=1e-3 trtol=20
 
 .param period=500n
 
-* supply and references ramp together from 0 V in 10 us, 1 pF of board trace between
-* the bond wire and the series resistor
+* supply and references ramp together from 0 V in 10 us, through 10 ohm; the 1 nH bond
+* wire is left out because ngspice stalls on it at reference switching edges
 vdd vdd 0 pwl(0 0 10u {vdd})
 vrp vrp 0 pwl(0 0 10u {vrefp})
-lrp vrp vrp1 1n
-rrp vrp1 vrefp 10
-crp vrp1 0 1p
+rrp vrp vrefp 10
 vrn vrn 0 pwl(0 0 10u {vrefn})
-lrn vrn vrn1 1n
-rrn vrn1 vrefn 10
-crn vrn1 0 1p
+rrn vrn vrefn 10
 
 * inputs at the common mode
 vin vi 0 pwl(0 0 10u {vcm})
@@ -57,7 +53,7 @@ xloadt obt obt vdds vdds sg13_lv_pmos w=4u l=1u
 set num_threads=1
 save vdd xbias.degen xdut.xbias.degen xdut.x1p xdut.x1n xdut.x2p xdut.x2n
 + xdut.xint1.sump xdut.xint1.sumn xdut.xint2.sump xdut.xint2.sumn
-tran 20n 34u
+tran 20n 34u 0 10n
 
 * every quantity read once a clock, late in phase 1, where the outputs are held
 let bias = v(xdut.xbias.degen)
@@ -65,9 +61,9 @@ let cm1 = (v(xdut.x1p) + v(xdut.x1n)) / 2
 let cm2 = (v(xdut.x2p) + v(xdut.x2n)) / 2
 let sum1 = (v(xdut.xint1.sump) + v(xdut.xint1.sumn)) / 2
 let sum2 = (v(xdut.xint2.sump) + v(xdut.xint2.sumn)) / 2
-let clocks = 67
 let steady = v(xbias.degen)
 linearize bias cm1 cm2 sum1 sum2 steady
+let clocks = 67
 let bias_s = vector(67)
 let cm1_s = vector(67)
 let cm2_s = vector(67)

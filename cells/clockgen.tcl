@@ -36,12 +36,14 @@ proc buffers {x y true complement out outb} {
     inverter [expr {$x + 250}] $y $true $outb 1u 2u {drives 300 fF of switch gates}
 }
 
-# rc delay, restored and inverted
+# rc delay, restored and, where asked for, inverted
 proc delay {x y in slow out inverted cap comment} {
     inverter $x $y $in $slow 0.5u 1u {long l sets the delay} 1u
     device cap C[incr ::count(C)] [expr {$x + 130}] [expr {$y + 200}] [list c0 $slow c1 vss] [list w $cap l $cap] $comment
     inverter [expr {$x + 250}] $y $slow $out 0.5u 1u {restores the edge}
-    inverter [expr {$x + 500}] $y $out $inverted 0.5u 1u {drives a buffer pair and gates}
+    if {$inverted ne ""} {
+        inverter [expr {$x + 500}] $y $out $inverted 0.5u 1u {drives a buffer pair and gates}
+    }
 }
 
 sheet clockgen
@@ -74,7 +76,7 @@ foreach {phase x clock other} {1 0 ck_n f2 2 3000 ck_p f1} {
     buffers [expr {$x + 800}] -600 $d ${d}b p${phase}d p${phase}db
 
     text $x -250 "non-overlap delay $phase"
-    delay $x 0 $d g$phase f$phase f${phase}b 5u {keeps gated outputs clear of the other phase}
+    delay $x 0 $d g$phase f$phase {} 5u {keeps gated outputs clear of the other phase}
 }
 
 # gated outputs

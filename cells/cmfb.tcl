@@ -1,8 +1,8 @@
 source [file join [file dirname [info script]] schematic.tcl]
 
-proc tgate {number x y a b clock clockb {comment ""}} {
-    device nmos M${number}a $x $y [list D $a G $clock S $b B vss] {w 0.5u l 0.13u} $comment
-    device pmos M${number}b $x [expr {$y + 150}] [list D $b G $clockb S $a B vdd] {w 1u l 0.13u}
+proc tgate {number x y a b clock clockb {comment ""} {wn 0.5u} {wp 1u} {fingers 1}} {
+    device nmos M${number}a $x $y [list D $a G $clock S $b B vss] [list w $wn l 0.13u ng $fingers] $comment
+    device pmos M${number}b $x [expr {$y + 150}] [list D $b G $clockb S $a B vdd] [list w $wp l 0.13u ng [expr {2 * $fingers}]]
 }
 
 sheet cmfb
@@ -12,8 +12,8 @@ pins -600 -400 {
 }
 
 # sense capacitors
-device cap C1 0 -400 {c0 cmctl c1 outp} {w 10u l 10u} {cr, 0.15 pF}
-device cap C2 200 -400 {c0 cmctl c1 outn} {w 10u l 10u}
+device cap C1 0 -400 {c0 cmctl c1 sensep} {w 10u l 10u} {cr, 0.15 pF}
+device cap C2 200 -400 {c0 cmctl c1 sensen} {w 10u l 10u}
 device cap C3 400 -400 {c0 sharep c1 swingp} {w 7.07u l 7.07u} {cs, half of cr}
 device cap C4 600 -400 {c0 sharen c1 swingn} {w 7.07u l 7.07u}
 
@@ -30,10 +30,14 @@ tgate 7 0 250 swingn outn p2 p2b
 tgate 8 250 250 sharen cmctl p2 p2b
 
 # precharge in reset
-tgate 9 500 250 outp vcmo rs rsb
-tgate 10 750 250 outn vcmo rs rsb
+# The sense capacitors leave the outputs while they are precharged, so the op-amp never
+# fights vcmo, which comes from a high-impedance ladder.
+tgate 9 500 250 sensep vcmo rs rsb
+tgate 10 750 250 sensen vcmo rs rsb
 tgate 11 1000 250 cmctl cmref rs rsb
+tgate 12 1250 250 sensep outp rsb rs {wide, in the common-mode loop} 8u 16u 2
+tgate 13 0 600 sensen outn rsb rs {} 8u 16u 2
 
-wires 1600 0 {swingp 2f sharep 2f swingn 2f sharen 2f}
+wires 1600 0 {swingp 2f sharep 2f swingn 2f sharen 2f sensep 3f sensen 3f}
 
 save

@@ -62,10 +62,10 @@ C {lab_pin.sym} -720 -550 0 0 {name=l30 lab=ampout}
 C {lab_pin.sym} -680 -520 0 1 {name=l31 lab=vr}
 C {lab_pin.sym} -680 -550 0 1 {name=l32 lab=vss}
 T {wide for low vgs, keeps m4 saturated} -660 -610 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} -700 -400 0 0 {name=R1 model=rppd w=0.5u l=269u b=0 m=1 body=vss spiceprefix=X}
+C {sg13g2_pr/rppd.sym} -700 -400 0 0 {name=R1 model=rppd w=0.5u l=299u b=0 m=1 body=vss spiceprefix=X}
 C {lab_pin.sym} -700 -430 0 1 {name=l33 lab=vr}
 C {lab_pin.sym} -700 -370 0 1 {name=l34 lab=vss}
-T {iref = vcmi/r near 2.2 uA} -660 -460 0 0 0.2 0.2 {}
+T {iref = vcmi/r near 2 uA, lsb near 0.57 mV} -660 -460 0 0 0.2 0.2 {}
 T {length sets iu} -660 -415 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} -300 -400 0 0 {name=C1 model=cap_cmim w=18u l=18u m=1 spiceprefix=X}
 C {lab_pin.sym} -300 -430 0 1 {name=l35 lab=ampout}

@@ -15,7 +15,7 @@ device nmos M5 -1500 -400 {D nd G nd S vss B vss} {w 1u l 8u} {long l for gain a
 device nmos M6 -1100 -400 {D ampout G nd S vss B vss} {w 1u l 8u}
 device pmos M8 -700 -700 {D vbp G vbp S vdd B vdd} {w 32u l 6u ng 32} {32 unit fingers, iu = iref/32}
 device nmos M7 -700 -550 {D vbp G ampout S vr B vss} {w 20u l 1u ng 4} {wide for low vgs, keeps m4 saturated}
-device res R1 -700 -400 {P vr M vss} {w 0.5u l 269u} {iref = vcmi/r near 2.2 uA}
+device res R1 -700 -400 {P vr M vss} {w 0.5u l 299u} {iref = vcmi/r near 2 uA, lsb near 0.57 mV}
 text -660 -415 {length sets iu}
 device cap C1 -300 -400 {c0 ampout c1 vss} {w 18u l 18u} {0.5 pF dominant pole}
 

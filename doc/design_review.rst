@@ -48,8 +48,10 @@ Printed figures that no locked row holds are marked as printed.
    * - 6
      - The summing nodes and the CMFB control node connect only to capacitors and gates, so an operating point alone puts them where gate leakage balances.
      - medium
-     - The loop benches settle in a clocked transient, hold phase 2 and tie those nodes to their settled voltages through 1 TOhm before .op and .ac.
-     - ota1_loop and ota2_loop print vsum_mv and vctl_mv, the settled voltages that they used (printed).
+     - The loop benches settle in a clocked transient and hold phase 2 for .op and .ac.
+       The plan tied each such node to its settled voltage through 1 TOhm, but the input pair leaks up to hundreds of pA at fast_hot, which moves a 1 TOhm tie by tenths of a volt.
+       Each node is therefore tied through 10 MOhm to the level that the switches give it (VCMI and the differential feedback for the summing nodes, the CMFB relation for the control node), more than three decades below the unity-gain frequencies.
+     - ota1_loop and ota2_loop print vsum_mv and vctl_mv from the clocked transient, and op_shift_mv, the largest distance of the operating point from them (printed).
    * - 7
      - The start-up budget held only the bias, while the CMFB sense capacitors that start at 0 V need 14 to 32 us to close the common-mode error.
      - medium
@@ -64,13 +66,13 @@ Printed figures that no locked row holds are marked as printed.
      - The sign of the trim is not fixed by the rows: a reversed DAC reads the same range, and a calibration that adds the measured table in the model would hide it, while the real loop walks away from zero.
      - high
      - A higher code gives more ones: the DAC steers the weighted currents into the first-stage node that raises the positive output.
-     - The trim bench prints the offset shift with its sign.
+     - The trim bench reads the offset as the modulator sees it (inverting input above the non-inverting one), so a reversed DAC makes both range rows negative and fails them.
        The transistor run at codes 0 and 63 with cal asserted is not built yet and stands in signoff/pending.
    * - 10
      - A DC offset bench leaves the switched-capacitor CMFB open, so both outputs can rail and the summing nodes read a false zero for every code and seed.
      - high
-     - The trim bench settles the op-amp in a clocked transient with its CMFB running before each operating point, and prints the output common mode it used.
-     - trim bench (printed out_cm_mv); the calibration bench is not built yet and stands in signoff/pending.
+     - The trim bench settles the op-amp in a clocked transient with its CMFB running, then closes both loops at DC with the ties of the loop benches, and fails when the output common mode at any code is more than 50 mV from VCMO.
+     - trim bench (printed out_cm_mv). The calibration bench is not built yet and stands in signoff/pending.
    * - 11
      - A start-up bench that ramps the supply kicks the bias out of its zero-current state through the PMOS gate capacitance, so it passes with a dead start-up device.
      - medium

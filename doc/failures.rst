@@ -1,4 +1,74 @@
 Design failures
 ===============
 
-Each failure met while the design was built, with its cause and the fix that the design now carries.
+Each failure met while the schematic was built, with its cause and the fix that the design now carries.
+Figures come from schematic runs of the named bench.
+
+Op-amp DC gain short by 7 dB
+   The first cut reached 53.6 dB at tt and 52.0 dB at fast_hot (ota block bench), against the 66 dB budget.
+   In this kit an NMOS at 50 uA has gm/gds of only 27 at L = 0.5 um and 55 at L = 4 um, so every NMOS-loaded stage stops near 30 dB and a longer device buys little.
+   The PMOS is four times better at the same length.
+   Fix: an NMOS cascode on each second-stage driver, so the PMOS source alone loads the output.
+   ota1_loop now reads 67.8 dB at tt and 68.6 dB at slow_cold.
+
+Cascode bias left the drivers in triode
+   A 1u/2u diode at a quarter of the bias current put the cascode gate so low at fast_hot that the drivers sat 106 mV below saturation and the gain fell to 55 dB.
+   Fix: a weaker diode, 0.5u/4u, which leaves the driver 0.16 to 0.27 V of Vds over the corners.
+
+Bias mirrors 35 to 40 % high
+   The 5u, 20u and 100u PMOS mirror devices used different finger widths.
+   Fix: 5 um fingers on every PMOS of the op-amp bias.
+
+Loop bench operating point off its settled state
+   The summing nodes and the CMFB control node see only capacitors and gates, and the PMOS input pair leaks up to hundreds of pA at fast_hot.
+   A 1 TOhm tie to the settled voltage then moves the node by tenths of a volt.
+   Fix: each node is tied through 10 MOhm to the level that the switches give it, built from the outputs, which sits more than three decades below the unity-gain frequencies.
+
+Loop bench latched at slow_cold
+   The first ties followed the opposite output, common mode included, so with both outputs high both inputs were pulled up, the PMOS pair turned off and the outputs stayed at the supply.
+   Fix: the ties carry the differential part alone and hold the common mode at VCMI.
+
+Mid-rail switches far above the on-resistance budget
+   At slow_cold the NMOS and PMOS thresholds together exceed the 1.08 V supply, so a 2u/4u transmission gate reaches 49 kOhm near 0.55 V (tgate bench).
+   Fix for now: 8u/16u for the input and VCMO switches, 9.6 kOhm at slow_cold, which still settles the 1.2 pF sampling capacitor to about 20 time constants a phase.
+   The 2 kOhm budget is missed and stays on the open list.
+
+Comparator stuck on one decision
+   A NAND SR latch hung directly on the StrongARM outputs loaded them unequally, by the state it held, so a 1 mV input always resolved the same way.
+   Fix: equal inverters on both StrongARM outputs, feeding a NOR SR latch.
+
+Clock generator faults
+   p1d came out inverted because the outputs of the delay chain were swapped.
+   The non-overlap gap was 2.86 ns at fast_hot with 6u/4u delay capacitors, so they were raised to 7u/5u (3.56 ns).
+
+Switch netlist without its sizes
+   xschem writes no template parameters on the subcircuit line of a top-level schematic, so the tgate lost wn and wp.
+   Fix: the defaults are repeated in the symbol's format and marked extra.
+   A single 16 um finger also simulated as 74 kOhm, so the finger count now follows the width (4 um a finger at most).
+
+Trim DAC reference offset
+   The amplifier that forces VCMI across the rppd resistor had 15 mV of offset, from a 2u/1u follower and body effect, and then 7 mV from a gain of 25.
+   Fix: a 20u/1u follower with four fingers, 1u/8u loads and an 8u/4u pair, which leaves 1.8 mV.
+
+Modulator bench too slow
+   The first modulator run used more than 17 CPU minutes at tt, because ngspice limits the step to the print step of 1 ns.
+   Fix: a 20 ns print step with a 10 ns step limit and a looser truncation tolerance, near 6 CPU minutes at tt.
+
+Start-up settling read the switching ripple
+   The common modes ripple by more than 20 mV at every clock edge, so the last band crossing was always in the final clock.
+   Fix: each quantity is read once a clock, late in phase 1 where the outputs are held.
+
+Planted fault crashed the loop bench
+   With the cascode bias diode ten times too wide the loop gain never reaches 0 dB, and the bench stopped before printing any figure.
+   Fix: the bench prints the DC gain first and lists the unity-gain measures as allowed to fail, so the fault shows as a missed gain.
+
+Reset dragged VCMO to 0.77 V
+   In reset the CMFB tied both op-amp outputs to VCMO, which comes from the rppd ladder, so the output stages pulled VCMO to 0.77 V and VCMI to 0.35 V (modulator bench, tt).
+   Fix: the sense capacitors leave the outputs through two wide switches while they are precharged, and the outputs are only shorted together.
+
+Solver stalls in the modulator run
+   With 1 nH on each reference the modulator run stopped with "timestep too small" on the inductor node, a few ns after a clock edge, at one corner or another.
+   Damped trapezoidal integration, looser and tighter tolerances, a smaller charge tolerance, 100 Ohm and 1 Ohm of loss across the wire and a gyrator in place of the inductor all stopped the same way, and backward Euler ran past 20 CPU minutes.
+   Without the inductor the stall moved to the reference pin.
+   Fix: gear integration with a 10 ns step limit, which runs through at tt and slow_cold (161 and 160 ones in scratch runs of the modulator deck).
+   The modulator and startup benches feed the references through 10 Ohm alone, and whether the bond wire runs with the new settings has not been tried, so it stays on the open list.
