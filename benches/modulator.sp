@@ -5,16 +5,16 @@ ALAMID modulator, +0.2 V differential input, 256-clock record after reset
 .include ../netlist/integrator2.sp
 .include ../netlist/modulator.sp
 
-* a loose truncation tolerance keeps the 266 clocks near 6 CPU minutes, and a 10 ns
-* step limit keeps the solver from stalling at the switching edges
-.option method=gear reltol=1e-3 trtol=20
+* A loose truncation tolerance keeps the 266 clocks near 6 CPU minutes. With the default
+* pivot threshold the run stalled at switching edges (timestep too small).
+.option method=gear reltol=1e-3 trtol=20 pivrel=1e-2
 
 .param vin=0.2
 .param period=500n
 .param trelease=5u
 
-* supply and references through 10 ohm; the 1 nH bond wire is left out because ngspice
-* stalls on it at reference switching edges (timestep too small, on the inductor node)
+* Supply, and references through 10 ohm. The 1 nH bond wire is left out, because ngspice
+* stalled near it and a run with it counted 7 ones more, which is not yet understood.
 vdd vdd 0 {vdd}
 vrp vrp 0 {vrefp}
 rrp vrp vrefp 10

@@ -5,12 +5,12 @@ ALAMID start-up: supply ramp from 0 V with reset held, and the bias from its zer
 .include ../netlist/integrator2.sp
 .include ../netlist/modulator.sp
 
-.option method=gear reltol=1e-3 trtol=20
+.option method=gear reltol=1e-3 trtol=20 pivrel=1e-2
 
 .param period=500n
 
-* supply and references ramp together from 0 V in 10 us, through 10 ohm; the 1 nH bond
-* wire is left out because ngspice stalls on it at reference switching edges
+* Supply and references ramp together from 0 V in 10 us, the references through 10 ohm
+* without their bond wire, as in the modulator bench.
 vdd vdd 0 pwl(0 0 10u {vdd})
 vrp vrp 0 pwl(0 0 10u {vrefp})
 rrp vrp vrefp 10

@@ -67,8 +67,8 @@ Reset dragged VCMO to 0.77 V
    Fix: the sense capacitors leave the outputs through two wide switches while they are precharged, and the outputs are only shorted together.
 
 Solver stalls in the modulator run
-   With 1 nH on each reference the modulator run stopped with "timestep too small" on the inductor node, a few ns after a clock edge, at one corner or another.
-   Damped trapezoidal integration, looser and tighter tolerances, a smaller charge tolerance, 100 Ohm and 1 Ohm of loss across the wire and a gyrator in place of the inductor all stopped the same way, and backward Euler ran past 20 CPU minutes.
-   Without the inductor the stall moved to the reference pin.
-   Fix: gear integration with a 10 ns step limit, which runs through at tt and slow_cold (161 and 160 ones in scratch runs of the modulator deck).
-   The modulator and startup benches feed the references through 10 Ohm alone, and whether the bond wire runs with the new settings has not been tried, so it stays on the open list.
+   The modulator run stopped with "timestep too small" a few ns after a clock edge, at one corner or another, first on the node of the 1 nH reference bond wire and, with the wire removed, on the reference pin.
+   Damped trapezoidal integration, backward Euler, looser and tighter tolerances, a step limit, shunt conductances, loss resistors across the wire and a gyrator in place of the inductor moved the stall or made the run far too slow.
+   Cause: pivoting in the default sparse solver, since a larger relative pivot threshold (pivrel 1e-2) and the KLU solver both ran the failing fast_hot deck through, to the same 158 ones.
+   KLU still stalled at slow_cold.
+   Fix: gear integration with a loose truncation tolerance and a relative pivot threshold of 1e-2 in every deck that runs the whole modulator, which runs all three corners of the modulator bench through (161, 161 and 158 ones in scratch runs).

@@ -28,7 +28,8 @@ A six-bit current DAC trims the first op-amp's offset after every reset.
 
 ## Results
 
-The table is filled from `signoff run signoff/alamid.toml` on the schematics (every leaf cell as netlisted from its xschem schematic with estimated wire capacitors); nothing here comes from an extracted layout or from the model yet.
+Every figure below comes from the schematics (each leaf cell netlisted from its xschem schematic, with junction areas and estimated wire capacitors) in the run of `signoff run signoff/alamid.toml` named under the table.
+Nothing comes from an extracted layout or from the model yet, and the rows on calibration, the model and the logic are open.
 
 RESULTS_TABLE
 
