@@ -26,4 +26,24 @@ cw7 ib1 vss 10f
 cw8 ib2 vss 10f
 cw9 ibt vss 10f
 cw10 bitb vss 2f
+
+* phase and select lines run along both integrators
+cw11 p1 vss 50f
+cw12 p1b vss 50f
+cw13 p2 vss 50f
+cw14 p2b vss 50f
+cw15 p1d vss 40f
+cw16 p1db vss 40f
+cw17 p2d vss 40f
+cw18 p2db vss 40f
+cw19 fh vss 30f
+cw20 fhb vss 30f
+cw21 fl vss 30f
+cw22 flb vss 30f
+cw23 si vss 20f
+cw24 sib vss 20f
+cw25 sc vss 20f
+cw26 scb vss 20f
+cw27 rs vss 40f
+cw28 rsb vss 40f
 .ends modulator
