@@ -80,16 +80,21 @@ while k lt clocks
   let sum2_s[k] = sum2[index]
   let k = k + 1
 end
-let final_index = 1672
-let steady_end = steady[final_index]
 
-* the steady-supply bias must leave its zero-current state
+* the steady-supply bias must leave its zero-current state within 2 us; the loop also grows
+* out of that state from leakage alone, only slower, so a time limit is what tells a dead
+* start-up device
 let last = 66
 let bias_end = bias_s[last]
+let steady_error = abs(steady / bias_end - 1)
+let steady_settle = -1
+meas tran steady_settle when steady_error=0.05 cross=last
 let bias_starts = 0
-if steady_end gt 0.5 * bias_end
+if steady_settle gt 0 and steady_settle lt 2u
   let bias_starts = 1
 end
+let steady_settle_us = steady_settle * 1e6
+print steady_settle_us
 echo "bias_starts = $&bias_starts"
 if bias_starts lt 1
   echo "bias on a steady supply stayed in its zero-current state"

@@ -24,10 +24,4 @@ for {set i 0} {$i < 4} {incr i} {
 }
 text 200 -110 {10 pF for bottom plates and cmfb}
 
-for {set i 0} {$i < 4} {incr i} {
-    device cap C[expr {$i + 13}] [expr {200 + 100 * $i}] 150 {c0 vrefp c1 vss} {w 40u l 40u}
-    device cap C[expr {$i + 17}] [expr {700 + 100 * $i}] 150 {c0 vrefn c1 vss} {w 40u l 40u}
-}
-text 200 90 {10 pF on each reference damps the bond wire}
-
 save

@@ -67,8 +67,12 @@ Reset dragged VCMO to 0.77 V
    Fix: the sense capacitors leave the outputs through two wide switches while they are precharged, and the outputs are only shorted together.
 
 Solver stalls in the modulator run
-   The modulator run stopped with "timestep too small" a few ns after a clock edge, at one corner or another, first on the node of the 1 nH reference bond wire and, with the wire removed, on the reference pin.
-   Damped trapezoidal integration, backward Euler, looser and tighter tolerances, a step limit, shunt conductances, loss resistors across the wire and a gyrator in place of the inductor moved the stall or made the run far too slow.
-   Cause: pivoting in the default sparse solver, since a larger relative pivot threshold (pivrel 1e-2) and the KLU solver both ran the failing fast_hot deck through, to the same 158 ones.
-   KLU still stalled at slow_cold.
-   Fix: gear integration with a loose truncation tolerance and a relative pivot threshold of 1e-2 in every deck that runs the whole modulator, which runs all three corners of the modulator bench through (161, 161 and 158 ones in scratch runs).
+   Whole-modulator runs stop with "timestep too small" a few ns after a rising clock edge, shortly after the comparator strobe, at one corner or another and at a different clock for every small change of the netlist or the options.
+   ngspice names the reference node (or, with the 1 nH bond wire in the bench, the node of the wire).
+   None of these ran every deck through: damped trapezoidal integration, backward Euler (over 20 CPU minutes), looser and tighter tolerances, a 5 or 10 ns step limit, the KLU solver, a relative pivot threshold of 1e-2, gmin of 1e-10 and 1e-11, shunt conductances, loss resistors across the bond wire, a gyrator in place of the inductor, 10 pF of decoupling on the references, and larger comparator devices.
+   The benches now use gear integration with a loose truncation tolerance, a 10 ns step limit and a pivot threshold of 1e-2, and the references go through 10 Ohm without the bond wire.
+   Runs that still stall are listed as open with the time of the stall.
+
+Start-up bench blind to a dead start-up device
+   With the start-up device of the bias removed, the bias on the steady supply still left its zero-current state, because the beta multiplier has a loop gain above one in weak inversion and grows out of that state on leakage alone (7.5 us at tt, startup bench).
+   Fix: the bench requires the steady-supply bias to settle within 2 us, which it does in 0.11 us at tt with the start-up device and misses without it.
