@@ -67,7 +67,8 @@ Printed figures that no locked row holds are marked as printed.
      - high
      - A higher code gives more ones: the DAC steers the weighted currents into the first-stage node that raises the positive output.
      - The trim bench reads the offset as the modulator sees it (inverting input above the non-inverting one), so a reversed DAC makes both range rows negative and fails them.
-       The trim_direction bench runs the whole modulator with cal asserted and +0.2 V applied at codes 0 and 63, and goals hold both counts within 118 to 138 ones and the code-63 count above the code-0 count (printed ones_step).
+       The trim_direction bench runs the whole modulator with cal asserted and +0.2 V applied at codes 0 and 63, and the project's own rows hold both counts within 118 to 138 ones and the code-63 count above the code-0 count.
+       At fast_hot it counts 119 and 129 ones; the tt and slow_cold runs stop in ngspice and stand in signoff/pending.
    * - 10
      - A DC offset bench leaves the switched-capacitor CMFB open, so both outputs can rail and the summing nodes read a false zero for every code and seed.
      - high

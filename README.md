@@ -28,10 +28,27 @@ A six-bit current DAC trims the first op-amp's offset after every reset.
 
 ## Results
 
-Every figure below comes from the schematics (each leaf cell netlisted from its xschem schematic, with junction areas and estimated wire capacitors) in the run of `signoff run signoff/alamid.toml` named under the table.
-Nothing comes from an extracted layout or from the model yet, and the rows on calibration, the model and the logic are open.
+Every figure below comes from the schematics (each leaf cell netlisted from its xschem schematic, with junction areas and estimated wire capacitors), in one run of `make test` (`signoff run signoff/alamid.toml`) on the committed sources.
+Nothing comes from an extracted layout or from the model.
+"Run stops" marks a transient that ngspice ended with "timestep too small", which is open and described under Design failures.
 
-RESULTS_TABLE
+| row | limit | tt | slow_cold | fast_hot |
+|---|---|---|---|---|
+| ones density, +0.2 V, 256 clocks | 0.605 to 0.645 | 0.625 | 0.625 | run stops (open) |
+| power, whole modulator with references | at most 0.65 mW at tt | 0.326 mW | | |
+| first op-amp DC gain | at least 60 dB | 67.9 dB | 68.7 dB | 66.1 dB |
+| first op-amp phase margin, integrator load | at least 55 deg | 82.3 | 84.3 | 79.4 |
+| first op-amp common-mode phase margin | at least 45 deg | 71.2 | 72.4 | 69.3 |
+| second op-amp phase margin | at least 55 deg | 99.5 | 101.9 | 99.2 |
+| second op-amp common-mode phase margin | at least 45 deg | 77.9 | 77.6 | 76.4 |
+| start-up after a 10 us supply ramp | at most 20 us | 8.9 us | 9.9 us | 9.9 us |
+| trim range, mid code to top code | at least 15 mV | 17.5 mV | 20.8 mV | 15.9 mV |
+| trim range, bottom code to mid code | at least 15 mV | 18.1 mV | 21.4 mV | 16.4 mV |
+| trim step (budget) | 0.5 to 0.6 mV | 0.565 | 0.670 (open) | 0.513 |
+| ones at code 0 and 63, cal asserted | more at 63 | run stops (open) | run stops (open) | 119 and 129 |
+
+The rows on calibrated offset, SNDR, the model and the calibration logic are not built yet and stand in `signoff/pending` with every other open item.
+The extracted rows (DC gain, phase margin) are held on the schematic until ota1 is drawn.
 
 ## Use
 
@@ -53,9 +70,9 @@ Run the tests, as CI does:
 
 | folder | contents |
 |---|---|
-| cells/ | leaf cells, xschem schematics and symbols |
+| cells/ | leaf cells: xschem schematics and symbols, typed out by `cells/NAME.tcl` (`make schematics`) except the hand-drawn tgate |
 | netlist/ | the levels above, hand-written SPICE (ota1, ota2, integrator1, integrator2, modulator) |
-| benches/ | ngspice testbenches named by the locked rows, and benches/blocks/ for each leaf cell |
+| benches/ | ngspice testbenches named by the locked rows and by the project's own rows in `signoff/alamid.toml`, and benches/blocks/ for each leaf cell |
 | signoff/ | sign-off configuration, the locked limits and the list of open items |
 | tests/ | planted faults (tests/faults/) and test inputs (tests/cases/) |
 | doc/ | design review, design failures |
