@@ -86,7 +86,8 @@ end
 * start-up device
 let last = 66
 let bias_end = bias_s[last]
-let steady_error = abs(steady / bias_end - 1)
+let steady_end = steady[22 + 25 * 66]
+let steady_error = abs(steady / steady_end - 1)
 let steady_settle = -1
 meas tran steady_settle when steady_error=0.05 cross=last
 let bias_starts = 0
@@ -120,7 +121,6 @@ let cm1_mv = 1000 * cm1_s[last]
 let cm2_mv = 1000 * cm2_s[last]
 let sum1_mv = 1000 * sum1_s[last]
 let sum2_mv = 1000 * sum2_s[last]
-let release_us = 2
-print settle_us release_us cm1_mv cm2_mv sum1_mv sum2_mv
+print settle_us cm1_mv cm2_mv sum1_mv sum2_mv
 .endc
 .end

@@ -28,12 +28,12 @@ Printed figures that no locked row holds are marked as printed.
        At fast_hot that is 0.04 to 0.15 V, which takes the loads out of saturation and the DC gain with them.
      - high
      - The drivers are sized for at least 0.22 V of gate voltage at fast_hot, so the loads keep Vds - Vdsat of at least 0.1 V.
-     - ota1_loop and ota2_loop print headroom_mv at every corner beside dc_gain_db (printed).
+     - ota1_loop and ota2_loop print headroom_mv at every corner beside dc_gain_db, and the project's rows load_headroom and load_headroom_2 hold it at 100 mV.
    * - 3
      - A unit current mirrored from the bias grows 1.4 times from slow_cold to fast_hot against gm1, and a search that keeps a bit at 4096 ones or fewer leaves the residual in (-LSB, 0].
      - medium
      - The unit current is a fixed voltage over an rppd resistor, the LSB is 0.5 to 0.6 mV at every corner, and the search keeps a bit at 4098 ones or fewer.
-     - trim bench prints lsb_mv at every corner (printed).
+     - trim bench prints lsb_mv at every corner, held by the project's row trim_lsb (open at slow_cold, 0.670 mV).
        The calibration rows and the logic bench are not built yet and stand in signoff/pending.
    * - 4
      - At fast_hot the MIM is 10% low, so kT/C of a 1 pF sampling capacitor and the quantization noise leave less than 1 dB for everything else.
