@@ -31,7 +31,11 @@ main: cells
 test: cells
 	@echo "open items (signoff/pending):"
 	@cat signoff/pending
-	signoff run signoff/alamid.toml
+	@status=0; \
+	for config in signoff/ota1.toml signoff/alamid.toml; do \
+	  echo "signoff run $$config"; signoff run $$config || status=1; \
+	done; \
+	exit $$status
 
 clean:
 	rm -rf build

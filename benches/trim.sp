@@ -63,7 +63,15 @@ let range_high_mv = 1000 * ($vmod_top - $vmod_mid)
 let range_low_mv = 1000 * ($vmod_mid - $vmod_bottom)
 let lsb_mv = 1000 * ($vmod_top - $vmod_bottom) / 63
 let offset_mid_mv = 1000 * $vmod_mid
+
+* room left at each end once the offset is trimmed to zero
+let spare_high = 1000 * $vmod_top
+let spare_low = -1000 * $vmod_bottom
+let spare_mv = spare_high
+if spare_low lt spare_mv
+  let spare_mv = spare_low
+end
 let out_cm_mv = 1000 * $out_cm_mid
-print range_high_mv range_low_mv lsb_mv offset_mid_mv out_cm_mv
+print range_high_mv range_low_mv lsb_mv offset_mid_mv spare_high spare_low spare_mv out_cm_mv
 .endc
 .end

@@ -18,37 +18,36 @@ C {lab_pin.sym} -20 200 0 0 {name=l2 lab=clk}
 C {lab_pin.sym} 20 230 0 1 {name=l3 lab=vss}
 C {lab_pin.sym} 20 200 0 1 {name=l4 lab=vss}
 T {tail sized for 1 ns strobe at ss} 40 140 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} -200 60 0 0 {name=M2 l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} -200 60 0 0 {name=M2 l=0.5u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} -180 30 0 1 {name=l5 lab=dp}
 C {lab_pin.sym} -220 60 0 0 {name=l6 lab=inp}
 C {lab_pin.sym} -180 90 0 1 {name=l7 lab=tail}
 C {lab_pin.sym} -180 60 0 1 {name=l8 lab=vss}
-T {short l, gm over cgs} -160 0 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 200 60 0 0 {name=M3 l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {2 um2, offset sigma near 5 mV} -160 0 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 200 60 0 0 {name=M3 l=0.5u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 220 30 0 1 {name=l9 lab=dn}
 C {lab_pin.sym} 180 60 0 0 {name=l10 lab=inn}
 C {lab_pin.sym} 220 90 0 1 {name=l11 lab=tail}
 C {lab_pin.sym} 220 60 0 1 {name=l12 lab=vss}
 T {matches the inp device} 240 0 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} -200 -80 0 0 {name=M4 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} -200 -80 0 0 {name=M4 l=0.26u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} -180 -110 0 1 {name=l13 lab=op}
 C {lab_pin.sym} -220 -80 0 0 {name=l14 lab=on}
 C {lab_pin.sym} -180 -50 0 1 {name=l15 lab=dp}
 C {lab_pin.sym} -180 -80 0 1 {name=l16 lab=vss}
-T {latch nmos, fast regeneration} -160 -140 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 200 -80 0 0 {name=M5 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {latch nmos, twice minimum l for matching} -160 -140 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 200 -80 0 0 {name=M5 l=0.26u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 220 -110 0 1 {name=l17 lab=on}
 C {lab_pin.sym} 180 -80 0 0 {name=l18 lab=op}
 C {lab_pin.sym} 220 -50 0 1 {name=l19 lab=dn}
 C {lab_pin.sym} 220 -80 0 1 {name=l20 lab=vss}
-T {latch nmos, fast regeneration} 240 -140 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} -200 -220 0 0 {name=M6 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} -200 -220 0 0 {name=M6 l=0.26u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} -180 -190 0 1 {name=l21 lab=op}
 C {lab_pin.sym} -220 -220 0 0 {name=l22 lab=on}
 C {lab_pin.sym} -180 -250 0 1 {name=l23 lab=vdd}
 C {lab_pin.sym} -180 -220 0 1 {name=l24 lab=vdd}
 T {latch pmos} -160 -280 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 200 -220 0 0 {name=M7 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 200 -220 0 0 {name=M7 l=0.26u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 220 -190 0 1 {name=l25 lab=on}
 C {lab_pin.sym} 180 -220 0 0 {name=l26 lab=op}
 C {lab_pin.sym} 220 -250 0 1 {name=l27 lab=vdd}

@@ -6,12 +6,12 @@ pins -400 -600 {vdd inout vss inout inp in inn in clk in q out qb out}
 # strongarm core
 text -40 -500 {strongarm latch}
 device nmos M1 0 200 {D tail G clk S vss B vss} {w 2u l 0.13u} {tail sized for 1 ns strobe at ss}
-device nmos M2 -200 60 {D dp G inp S tail B vss} {w 2u l 0.13u} {short l, gm over cgs}
-device nmos M3 200 60 {D dn G inn S tail B vss} {w 2u l 0.13u} {matches the inp device}
-device nmos M4 -200 -80 {D op G on S dp B vss} {w 1u l 0.13u} {latch nmos, fast regeneration}
-device nmos M5 200 -80 {D on G op S dn B vss} {w 1u l 0.13u} {latch nmos, fast regeneration}
-device pmos M6 -200 -220 {D op G on S vdd B vdd} {w 1u l 0.13u} {latch pmos}
-device pmos M7 200 -220 {D on G op S vdd B vdd} {w 1u l 0.13u} {latch pmos}
+device nmos M2 -200 60 {D dp G inp S tail B vss} {w 4u l 0.5u} {2 um2, offset sigma near 5 mV}
+device nmos M3 200 60 {D dn G inn S tail B vss} {w 4u l 0.5u} {matches the inp device}
+device nmos M4 -200 -80 {D op G on S dp B vss} {w 2u l 0.26u} {latch nmos, twice minimum l for matching}
+device nmos M5 200 -80 {D on G op S dn B vss} {w 2u l 0.26u}
+device pmos M6 -200 -220 {D op G on S vdd B vdd} {w 2u l 0.26u} {latch pmos}
+device pmos M7 200 -220 {D on G op S vdd B vdd} {w 2u l 0.26u} {latch pmos}
 device pmos M8 -420 -220 {D op G clk S vdd B vdd} {w 0.5u l 0.13u} {reset only, small for low load}
 device pmos M9 420 -220 {D on G clk S vdd B vdd} {w 0.5u l 0.13u} {reset only}
 device pmos M10 -420 -40 {D dp G clk S vdd B vdd} {w 0.5u l 0.13u} {clears dp, no memory}

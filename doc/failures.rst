@@ -76,3 +76,12 @@ Solver stalls in the modulator run
 Start-up bench blind to a dead start-up device
    With the start-up device of the bias removed, the bias on the steady supply still left its zero-current state, because the beta multiplier has a loop gain above one in weak inversion and grows out of that state on leakage alone (7.5 us at tt, startup bench).
    Fix: the bench requires the steady-supply bias to settle within 2 us, which it does in 0.11 us at tt with the start-up device and misses without it.
+
+Comparator offset of 14 mV
+   Over 20 mismatch samples at tt the comparator_offset bench found offsets from -26.8 to +25.5 mV (sigma 14.3 mV), because the input pair and the latch were minimum-length devices of 0.26 um2 and 0.13 um2.
+   Fix: a 4u/0.5u input pair and 2u/0.26u latch devices, which give sigma 5.0 mV and at most 9.3 mV over the same samples, while a 1 mV input still resolves in 1.45 ns at slow_cold.
+
+Op-amp noise over its budget
+   The ota1_noise bench finds the first op-amp's in-band noise at 263 uV2 (white, sampled in both phases) and 217 uV2 (flicker) at fast_hot, against lines of 60 and 30 uV2 in the noise budget.
+   The flicker part comes from the input pair, and the white part above 1 MHz from the second-stage sources, the Rz devices and the top-plate switches as much as from the pair.
+   Open: the pair needs about seven times its gate area, and the sampled white noise falls only with a larger Cc at the same loop bandwidth.
