@@ -10,7 +10,7 @@ XSCHEM := xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set undo_type memory; s
 CELLS := $(basename $(notdir $(wildcard cells/*.sch)))
 NETLISTS := $(CELLS:%=build/cells/%.spice)
 
-.PHONY: all cells main test clean
+.PHONY: all cells main test rules-test clean
 .DELETE_ON_ERROR:
 
 all: cells
@@ -28,7 +28,11 @@ build/cells/%.spice: cells/%.sch $(wildcard cells/*.sym)
 main: cells
 	signoff sim signoff/alamid.toml modulator --corner tt
 
-test: cells
+rules-test:
+	@test -n "$(PYTHON_EXE)" || { echo "PYTHON_EXE must name a Python with the klayout module"; exit 1; }
+	$(PYTHON_EXE) tests/rules_test.py build/rules
+
+test: cells rules-test
 	@echo "open items (signoff/pending):"
 	@cat signoff/pending
 	@status=0; \
@@ -39,3 +43,20 @@ test: cells
 
 clean:
 	rm -rf build
+
+# crossings outside CI, recorded in doc/crossings.rst
+CROSSING_CORNERS := slow_hot fast_cold fast_hot_low slow_bcs fast_wcs
+CROSSING_BENCHES := bias refgen tgate comparator clockgen trim_dac ota1_loop ota2_loop ota1_noise trim startup
+CROSSING_RUNS := $(foreach corner,$(CROSSING_CORNERS),$(foreach bench,$(CROSSING_BENCHES),$(bench).$(corner)))
+CROSSING_RUNS += $(foreach corner,slow_cold fast_hot,trim_direction_code0.$(corner) trim_direction_code63.$(corner))
+CROSSING_RUNS += $(foreach corner,tt fast_hot,swing_high.$(corner) swing_low.$(corner))
+
+.PHONY: crossings
+crossings: cells
+	@mkdir -p build/crossings
+	$(MAKE) $(CROSSING_RUNS:%=build/crossings/%.log)
+	tclsh crossings/report.tcl build/crossings > doc/crossings.rst
+
+# a missed row is a result to record, so the run goes on
+build/crossings/%.log:
+	-signoff sim crossings/alamid.toml $(word 1,$(subst ., ,$*)) --corner $(word 2,$(subst ., ,$*)) --out build/crossings/$* > $@ 2>&1

@@ -64,7 +64,20 @@ Run the tests, as CI does:
 
     make test
 
-`make test` netlists every schematic from source into `build/`, prints `signoff/pending` and runs `signoff run signoff/alamid.toml`, which simulates every bench at tt, slow_cold and fast_hot.
+`make test` netlists every schematic from source into `build/`, runs the tests of the layout rule script, prints `signoff/pending`, and runs `signoff run` on both configurations: `signoff/ota1.toml` (kind analog, the first op-amp, which judges its rows on the extracted layout once it is drawn) and `signoff/alamid.toml` (kind models, every bench at tt, slow_cold and fast_hot).
+
+## Layout rules
+
+`layout/rules.py` measures two of the kit's rules on a drawn GDS, apart from the kit's DRC deck.
+It is written in Python on the klayout module of `$PYTHON_EXE`, because the Tcl on the design machines has no geometry library.
+LU.b takes the farthest point of any N+ Activ outside NWell from its nearest contacted substrate tie.
+The spacing rules take the smallest space beside a wide line over a parallel run on Metal1 to Metal5 (M1.e to M5.f) and on TopMetal2 (TM2.bR), with the widths and runs of the kit's rules.
+
+    $PYTHON_EXE layout/rules.py cell.gds [--top CELL]
+
+Every figure is printed on its own line with its place in um and PASS or FAIL, and `none` where no wide line has a neighbour within twice the limit.
+The script exits with 1 when a figure misses its limit, and with 2 when the GDS cannot be read, has several top cells and no `--top`, or holds no shape on the measured layers.
+`make rules-test`, which `make test` runs first, writes known-answer layouts into `build/rules/` with `tests/cases/rules_cases.py` and checks every figure, place and exit status against them.
 
 ## Layout of the tree
 
@@ -74,5 +87,6 @@ Run the tests, as CI does:
 | netlist/ | the levels above, hand-written SPICE (ota1, ota2, integrator1, integrator2, modulator) |
 | benches/ | ngspice testbenches named by the locked rows and by the project's own rows in `signoff/alamid.toml`, and benches/blocks/ for each leaf cell |
 | signoff/ | sign-off configuration, the locked limits and the list of open items |
-| tests/ | planted faults (tests/faults/) and test inputs (tests/cases/) |
+| layout/ | the script that measures LU.b and the spacing beside wide lines on a drawn GDS |
+| tests/ | planted faults (tests/faults/), test inputs (tests/cases/) and the tests of layout/rules.py |
 | doc/ | design review, design failures |
