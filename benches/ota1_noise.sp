@@ -44,16 +44,32 @@ if corner_hz lt 0
   quit 1
 end
 
-* noise bandwidth at the top plates, and flicker in the band (30 Hz to fs/256) less the white part
+* The transfer levels out near Cgs/(Cgs + Cs1 + Ci1) above 100 MHz, where the pair's gate
+* capacitance feeds the injection through, so the bandwidth is taken from the -3 dB point
+* of the loop as (pi/2) f3db, the single-pole figure of the noise budget, and not by
+* integrating the transfer up to the end of the sweep.
+let f3db = -1
+let k = top
+while k lt length(f) - 1
+  if transfer[k] ge 0.7071 and transfer[k + 1] lt 0.7071 and f3db lt 0
+    let ratio = (transfer[k] - 0.7071) / (transfer[k] - transfer[k + 1])
+    let f3db = f[k] * exp(ratio * ln(f[k + 1] / f[k]))
+  end
+  let k = k + 1
+end
+if f3db lt 0
+  echo "the loop never falls 3 dB"
+  quit 1
+end
+let bandwidth = pi / 2 * f3db
+
+* flicker in the band, 30 Hz to fs/256, less the white part
 let flicker_psd = density * density - white * white
 let k = 0
-let bandwidth = 0
 let flicker_v2 = 0
 while k lt length(f) - 1
-  let df = f[k + 1] - f[k]
-  let bandwidth = bandwidth + (transfer[k] * transfer[k] + transfer[k + 1] * transfer[k + 1]) / 2 * df
   if f[k] ge 30 and f[k + 1] le 7.8125k
-    let flicker_v2 = flicker_v2 + (flicker_psd[k] + flicker_psd[k + 1]) / 2 * df
+    let flicker_v2 = flicker_v2 + (flicker_psd[k] + flicker_psd[k + 1]) / 2 * (f[k + 1] - f[k])
   end
   let k = k + 1
 end
@@ -63,8 +79,9 @@ let thermal_v2 = 2 * white * white * bandwidth / 128
 let white_nv = 1e9 * white
 let corner_khz = corner_hz / 1e3
 let bandwidth_mhz = bandwidth / 1e6
+let f3db_mhz = f3db / 1e6
 let thermal_uv2 = 1e12 * thermal_v2
 let flicker_uv2 = 1e12 * flicker_v2
-print white_nv corner_khz bandwidth_mhz thermal_uv2 flicker_uv2
+print white_nv corner_khz f3db_mhz bandwidth_mhz thermal_uv2 flicker_uv2
 .endc
 .end

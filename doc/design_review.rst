@@ -78,5 +78,5 @@ Printed figures that no locked row holds are marked as printed.
      - A start-up bench that ramps the supply kicks the bias out of its zero-current state through the PMOS gate capacitance, so it passes with a dead start-up device.
      - medium
      - The startup bench also runs a bias with the supply already steady and initialised in its zero-current state, and fails unless it settles within 2 us.
-       The limit matters, because the bias grows out of that state from leakage alone, in 7.5 us at tt with the start-up device removed (one run by hand), against 0.11 us with it.
+       The limit matters, because the bias grows out of that state from leakage alone, in 7.5 us at tt with the start-up device removed (one startup bench run at tt on a copy of the bias without it), against 0.11 us with it.
      - startup bench (steady_settle_us at every corner, printed, and the bench fails without a start).

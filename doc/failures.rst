@@ -82,6 +82,35 @@ Comparator offset of 14 mV
    Fix: a 4u/0.5u input pair and 2u/0.26u latch devices, which give sigma 5.0 mV and at most 9.3 mV over the same samples, while a 1 mV input still resolves in 1.45 ns at slow_cold.
 
 Op-amp noise over its budget
-   The ota1_noise bench finds the first op-amp's in-band noise at 263 uV2 (white, sampled in both phases) and 217 uV2 (flicker) at fast_hot, against lines of 60 and 30 uV2 in the noise budget.
+   The ota1_noise bench finds the first op-amp's in-band noise at 265 uV2 (white, sampled in both phases) and 214 uV2 (flicker) at fast_hot, against lines of 60 and 30 uV2 in the noise budget.
    The flicker part comes from the input pair, and the white part above 1 MHz from the second-stage sources, the Rz devices and the top-plate switches as much as from the pair.
-   Open: the pair needs about seven times its gate area, and the sampled white noise falls only with a larger Cc at the same loop bandwidth.
+   Three sizing attempts follow, each built on the one before and run in a copy of the tree at tt, slow_cold and fast_hot.
+   Their thermal figures come from the bench's first form, which integrated the transfer to the top plates up to 1 GHz.
+
+Op-amp noise, tail current and Cc doubled
+   The ota1_noise bench read 253.7 uV2 of sampled white noise and 214.4 uV2 of flicker at fast_hot, against lines of 60 and 30 uV2.
+   At 1 MHz the input pair gave 53 % of the input noise, the first-stage loads 29 %, the Cs1 top-plate switches 10 % and the trim DAC 5 %.
+   The tail, the loads and their reference were doubled, the pair was widened to four 50u/1u devices and Cc was raised from 1.5 to 3.5 pF, which kept the unity-gain frequency at 11.5 MHz at slow_cold.
+   Thermal noise fell to 117.1, 75.2 and 177.5 uV2 at tt, slow_cold and fast_hot, and flicker to 81.6, 63.3 and 107.1 uV2, with 191.6 uA against 166.1 uA at tt.
+   The noise bandwidth at fast_hot rose from 31.2 to 41.1 MHz, because the Rz zero moves down with Cc and the wider gates lift the transfer above 100 MHz.
+
+Op-amp flicker, larger pair and long loads
+   The flicker of the PMOS pair does not fall with current, and in this kit a PMOS shows about twice the flicker amplitude of an NMOS of the same size.
+   On top of the doubled tail, the pair went to four 90u/2u devices (seven times the gate area), the loads to 64u/6u, Cs1 to five units and Ci1 to twenty.
+   Flicker met its line at 22.9, 19.2 and 28.7 uV2 at tt, slow_cold and fast_hot.
+   The 2.2 pF of gate capacitance on each summing node pulled the common-mode phase margin down to 34.3, 40.8 and 29.7 deg, under the 45 deg limit.
+   The thermal figure rose to 299.4 uV2 at fast_hot, because the transfer from the injection source to the top plates levels out near 0.25 from 100 MHz to the 1 GHz end of the sweep.
+
+Op-amp thermal noise, fourfold tail
+   The tail went to four times its first value with its controlled part halved, which restored the common-mode phase margin.
+   The loads went to 128u/6u, the pair to four 128u/1.4u devices and Cc to 5.6 pF, and Rz to 14 fingers (ron times gm near 1.2) so that its zero stays above the unity-gain frequency.
+   Every loop row held, at worst 48.3 deg of common-mode phase margin and 10.05 MHz at slow_cold, and flicker stayed in its line (19.7, 15.8 and 25.6 uV2).
+   Thermal noise read 116.5, 77.3 and 175.6 uV2, and 52 of the 75 MHz of noise bandwidth at fast_hot lay above 100 MHz.
+   With the pair back at its first gate area (four 50u/0.5u), Cc at 6.3 pF and 2u/4u top-plate switches, thermal noise read 53.8, 39.2 and 78.4 uV2 and flicker 119.9, 92.6 and 159.5 uV2.
+   The op-amp drew 236.3 uA at tt in both versions, and the trim bench at tt read a range of 4.8 mV and a step of 0.155 mV, because gm of the pair rose 3.6 times while the trim DAC current stayed the same.
+   Open: the pair area that flicker needs keeps the thermal figure over its line at any current, so flicker is left to chopping the first op-amp at fs/2.
+
+Noise bandwidth read the gate feedthrough
+   The first form of the ota1_noise bench integrated the squared transfer from the injection source to the Cs1 top plates up to the 1 GHz end of its sweep.
+   Above 100 MHz that transfer levels out near Cgs/(Cgs + Cs1 + Ci1), so the figure grew with the pair's gate area and with the sweep's end (52 of 75 MHz above 100 MHz in the third noise attempt).
+   Fix: the bandwidth is (pi/2) times the -3 dB frequency of that transfer, the single-pole figure of the noise budget.
