@@ -5,9 +5,11 @@ xbias vddb 0 ib1 ib2 ibt bias
 vib2 vddb ib2 0
 
 * ota1 taken apart so that the loops can be broken
-xota vdd 0 gatep gaten outp outn ctlgate cmref ib1 x1p x1n ota
-xcmfb vdd 0 outp outn ctl cmref vcmo p1 p1b p2 p2b rs rsb cmfb
+xota vdd 0 gatep gaten outp outn ctlgate cmref ib1 x1p x1n trimcm ota
+xcmfb vdd 0 outp outn ctl cmref vcmo p1 p1b p2 p2b cmfb
 xtrim vdd 0 t0 t1 t2 t3 t4 t5 x1n x1p vcmi ibt trim_dac
+xtrimcm vdd 0 0 0 0 0 0 0 trimcm trimcm vcmi ibt trim_dac
+cwtrimcm trimcm 0 3f
 
 * mid code
 vt5 t5s 0 {vdd}
@@ -39,14 +41,10 @@ vp1 p1s 0 pulse(0 {vdd} 249n 1n 1n 244n 500n)
 vp1b p1bs 0 pulse({vdd} 0 249n 1n 1n 244n 500n)
 vp2 p2s 0 pulse({vdd} 0 244n 1n 1n 254n 500n)
 vp2b p2bs 0 pulse(0 {vdd} 244n 1n 1n 254n 500n)
-vrs rss 0 0
-vrsb rsbs 0 {vdd}
 rp1 p1s p1 50
 rp1b p1bs p1b 50
 rp2 p2s p2 50
 rp2b p2bs p2b 50
-rrs rss rs 50
-rrsb rsbs rsb 50
 
 * integrator 1 in phase 2: Cs1 through its switches, Ci1, and Cs2 of the next stage
 xtopp topp sump p2 p2b vdd 0 tgate wn=1u wp=2u

@@ -10,8 +10,8 @@ vib1 vddb ib1 0
 vibt vddb ibt 0
 
 * ota2 taken apart so that the loops can be broken
-xota vdd 0 gatep gaten outp outn ctlgate cmref ib2 x1p x1n ota
-xcmfb vdd 0 outp outn ctl cmref vcmo p1 p1b p2 p2b rs rsb cmfb
+xota vdd 0 gatep gaten outp outn ctlgate cmref ib2 x1p x1n 0 ota
+xcmfb vdd 0 outp outn ctl cmref vcmo p1 p1b p2 p2b cmfb
 
 * references
 vcmosrc vcmos 0 {vcm}
@@ -29,14 +29,10 @@ vp1 p1s 0 pulse(0 {vdd} 249n 1n 1n 244n 500n)
 vp1b p1bs 0 pulse({vdd} 0 249n 1n 1n 244n 500n)
 vp2 p2s 0 pulse({vdd} 0 244n 1n 1n 254n 500n)
 vp2b p2bs 0 pulse(0 {vdd} 244n 1n 1n 254n 500n)
-vrs rss 0 0
-vrsb rsbs 0 {vdd}
 rp1 p1s p1 50
 rp1b p1bs p1b 50
 rp2 p2s p2 50
 rp2b p2bs p2b 50
-rrs rss rs 50
-rrsb rsbs rsb 50
 
 * integrator 2 in phase 2: Cs2 at vcmo, Cd2 at a reference, Ci2, and the comparator
 xtopp topp sump p2 p2b vdd 0 tgate wn=1u wp=2u

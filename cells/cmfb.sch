@@ -15,170 +15,115 @@ C {ipin.sym} -600 -120 0 0 {name=p8 lab=p1}
 C {ipin.sym} -600 -80 0 0 {name=p9 lab=p1b}
 C {ipin.sym} -600 -40 0 0 {name=p10 lab=p2}
 C {ipin.sym} -600 0 0 0 {name=p11 lab=p2b}
-C {ipin.sym} -600 40 0 0 {name=p12 lab=rs}
-C {ipin.sym} -600 80 0 0 {name=p13 lab=rsb}
-C {sg13g2_pr/cap_cmim.sym} 0 -400 0 0 {name=C1 model=cap_cmim w=10u l=10u m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 0 -400 0 0 {name=C1 model=cap_cmim w=7.07u l=7.07u m=1 spiceprefix=X}
 C {lab_pin.sym} 0 -430 0 1 {name=l1 lab=cmctl}
-C {lab_pin.sym} 0 -370 0 1 {name=l2 lab=sensep}
-T {cr, 0.15 pF} 40 -460 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 200 -400 0 0 {name=C2 model=cap_cmim w=10u l=10u m=1 spiceprefix=X}
+C {lab_pin.sym} 0 -370 0 1 {name=l2 lab=outp}
+T {cr} 40 -460 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 200 -400 0 0 {name=C2 model=cap_cmim w=7.07u l=7.07u m=1 spiceprefix=X}
 C {lab_pin.sym} 200 -430 0 1 {name=l3 lab=cmctl}
-C {lab_pin.sym} 200 -370 0 1 {name=l4 lab=sensen}
-C {sg13g2_pr/cap_cmim.sym} 400 -400 0 0 {name=C3 model=cap_cmim w=7.07u l=7.07u m=1 spiceprefix=X}
+C {lab_pin.sym} 200 -370 0 1 {name=l4 lab=outn}
+C {sg13g2_pr/cap_cmim.sym} 400 -400 0 0 {name=C3 model=cap_cmim w=10u l=10u m=1 spiceprefix=X}
 C {lab_pin.sym} 400 -430 0 1 {name=l5 lab=sharep}
 C {lab_pin.sym} 400 -370 0 1 {name=l6 lab=swingp}
-T {cs, half of cr} 440 -460 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 600 -400 0 0 {name=C4 model=cap_cmim w=7.07u l=7.07u m=1 spiceprefix=X}
+T {cs, twice cr} 440 -460 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 600 -400 0 0 {name=C4 model=cap_cmim w=10u l=10u m=1 spiceprefix=X}
 C {lab_pin.sym} 600 -430 0 1 {name=l7 lab=sharen}
 C {lab_pin.sym} 600 -370 0 1 {name=l8 lab=swingn}
+C {sg13g2_pr/cap_cmim.sym} 800 -400 0 0 {name=C5 model=cap_cmim w=14.1u l=14.1u m=1 spiceprefix=X}
+C {lab_pin.sym} 800 -430 0 1 {name=l9 lab=cmctl}
+C {lab_pin.sym} 800 -370 0 1 {name=l10 lab=vss}
+T {with cr, divides the common-mode loop gain for phase margin} 840 -460 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 -100 0 0 {name=M1a l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 20 -130 0 1 {name=l9 lab=swingp}
-C {lab_pin.sym} -20 -100 0 0 {name=l10 lab=p1}
-C {lab_pin.sym} 20 -70 0 1 {name=l11 lab=vcmo}
-C {lab_pin.sym} 20 -100 0 1 {name=l12 lab=vss}
+C {lab_pin.sym} 20 -130 0 1 {name=l11 lab=swingp}
+C {lab_pin.sym} -20 -100 0 0 {name=l12 lab=p1}
+C {lab_pin.sym} 20 -70 0 1 {name=l13 lab=vcmo}
+C {lab_pin.sym} 20 -100 0 1 {name=l14 lab=vss}
 T {small switches, cmfb is not speed critical} 40 -160 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 0 50 0 0 {name=M1b l=0.13u w=1u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 20 80 0 1 {name=l13 lab=vcmo}
-C {lab_pin.sym} -20 50 0 0 {name=l14 lab=p1b}
-C {lab_pin.sym} 20 20 0 1 {name=l15 lab=swingp}
-C {lab_pin.sym} 20 50 0 1 {name=l16 lab=vdd}
+C {lab_pin.sym} 20 80 0 1 {name=l15 lab=vcmo}
+C {lab_pin.sym} -20 50 0 0 {name=l16 lab=p1b}
+C {lab_pin.sym} 20 20 0 1 {name=l17 lab=swingp}
+C {lab_pin.sym} 20 50 0 1 {name=l18 lab=vdd}
 C {sg13g2_pr/sg13_lv_nmos.sym} 250 -100 0 0 {name=M2a l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 270 -130 0 1 {name=l17 lab=sharep}
-C {lab_pin.sym} 230 -100 0 0 {name=l18 lab=p1}
-C {lab_pin.sym} 270 -70 0 1 {name=l19 lab=cmref}
-C {lab_pin.sym} 270 -100 0 1 {name=l20 lab=vss}
+C {lab_pin.sym} 270 -130 0 1 {name=l19 lab=sharep}
+C {lab_pin.sym} 230 -100 0 0 {name=l20 lab=p1}
+C {lab_pin.sym} 270 -70 0 1 {name=l21 lab=cmref}
+C {lab_pin.sym} 270 -100 0 1 {name=l22 lab=vss}
 C {sg13g2_pr/sg13_lv_pmos.sym} 250 50 0 0 {name=M2b l=0.13u w=1u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 270 80 0 1 {name=l21 lab=cmref}
-C {lab_pin.sym} 230 50 0 0 {name=l22 lab=p1b}
-C {lab_pin.sym} 270 20 0 1 {name=l23 lab=sharep}
-C {lab_pin.sym} 270 50 0 1 {name=l24 lab=vdd}
+C {lab_pin.sym} 270 80 0 1 {name=l23 lab=cmref}
+C {lab_pin.sym} 230 50 0 0 {name=l24 lab=p1b}
+C {lab_pin.sym} 270 20 0 1 {name=l25 lab=sharep}
+C {lab_pin.sym} 270 50 0 1 {name=l26 lab=vdd}
 C {sg13g2_pr/sg13_lv_nmos.sym} 500 -100 0 0 {name=M3a l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 520 -130 0 1 {name=l25 lab=swingn}
-C {lab_pin.sym} 480 -100 0 0 {name=l26 lab=p1}
-C {lab_pin.sym} 520 -70 0 1 {name=l27 lab=vcmo}
-C {lab_pin.sym} 520 -100 0 1 {name=l28 lab=vss}
+C {lab_pin.sym} 520 -130 0 1 {name=l27 lab=swingn}
+C {lab_pin.sym} 480 -100 0 0 {name=l28 lab=p1}
+C {lab_pin.sym} 520 -70 0 1 {name=l29 lab=vcmo}
+C {lab_pin.sym} 520 -100 0 1 {name=l30 lab=vss}
 C {sg13g2_pr/sg13_lv_pmos.sym} 500 50 0 0 {name=M3b l=0.13u w=1u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 520 80 0 1 {name=l29 lab=vcmo}
-C {lab_pin.sym} 480 50 0 0 {name=l30 lab=p1b}
-C {lab_pin.sym} 520 20 0 1 {name=l31 lab=swingn}
-C {lab_pin.sym} 520 50 0 1 {name=l32 lab=vdd}
+C {lab_pin.sym} 520 80 0 1 {name=l31 lab=vcmo}
+C {lab_pin.sym} 480 50 0 0 {name=l32 lab=p1b}
+C {lab_pin.sym} 520 20 0 1 {name=l33 lab=swingn}
+C {lab_pin.sym} 520 50 0 1 {name=l34 lab=vdd}
 C {sg13g2_pr/sg13_lv_nmos.sym} 750 -100 0 0 {name=M4a l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 770 -130 0 1 {name=l33 lab=sharen}
-C {lab_pin.sym} 730 -100 0 0 {name=l34 lab=p1}
-C {lab_pin.sym} 770 -70 0 1 {name=l35 lab=cmref}
-C {lab_pin.sym} 770 -100 0 1 {name=l36 lab=vss}
+C {lab_pin.sym} 770 -130 0 1 {name=l35 lab=sharen}
+C {lab_pin.sym} 730 -100 0 0 {name=l36 lab=p1}
+C {lab_pin.sym} 770 -70 0 1 {name=l37 lab=cmref}
+C {lab_pin.sym} 770 -100 0 1 {name=l38 lab=vss}
 C {sg13g2_pr/sg13_lv_pmos.sym} 750 50 0 0 {name=M4b l=0.13u w=1u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 770 80 0 1 {name=l37 lab=cmref}
-C {lab_pin.sym} 730 50 0 0 {name=l38 lab=p1b}
-C {lab_pin.sym} 770 20 0 1 {name=l39 lab=sharen}
-C {lab_pin.sym} 770 50 0 1 {name=l40 lab=vdd}
+C {lab_pin.sym} 770 80 0 1 {name=l39 lab=cmref}
+C {lab_pin.sym} 730 50 0 0 {name=l40 lab=p1b}
+C {lab_pin.sym} 770 20 0 1 {name=l41 lab=sharen}
+C {lab_pin.sym} 770 50 0 1 {name=l42 lab=vdd}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1000 -100 0 0 {name=M5a l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1020 -130 0 1 {name=l41 lab=swingp}
-C {lab_pin.sym} 980 -100 0 0 {name=l42 lab=p2}
-C {lab_pin.sym} 1020 -70 0 1 {name=l43 lab=outp}
-C {lab_pin.sym} 1020 -100 0 1 {name=l44 lab=vss}
+C {lab_pin.sym} 1020 -130 0 1 {name=l43 lab=swingp}
+C {lab_pin.sym} 980 -100 0 0 {name=l44 lab=p2}
+C {lab_pin.sym} 1020 -70 0 1 {name=l45 lab=outp}
+C {lab_pin.sym} 1020 -100 0 1 {name=l46 lab=vss}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1000 50 0 0 {name=M5b l=0.13u w=1u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 1020 80 0 1 {name=l45 lab=outp}
-C {lab_pin.sym} 980 50 0 0 {name=l46 lab=p2b}
-C {lab_pin.sym} 1020 20 0 1 {name=l47 lab=swingp}
-C {lab_pin.sym} 1020 50 0 1 {name=l48 lab=vdd}
+C {lab_pin.sym} 1020 80 0 1 {name=l47 lab=outp}
+C {lab_pin.sym} 980 50 0 0 {name=l48 lab=p2b}
+C {lab_pin.sym} 1020 20 0 1 {name=l49 lab=swingp}
+C {lab_pin.sym} 1020 50 0 1 {name=l50 lab=vdd}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1250 -100 0 0 {name=M6a l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1270 -130 0 1 {name=l49 lab=sharep}
-C {lab_pin.sym} 1230 -100 0 0 {name=l50 lab=p2}
-C {lab_pin.sym} 1270 -70 0 1 {name=l51 lab=cmctl}
-C {lab_pin.sym} 1270 -100 0 1 {name=l52 lab=vss}
+C {lab_pin.sym} 1270 -130 0 1 {name=l51 lab=sharep}
+C {lab_pin.sym} 1230 -100 0 0 {name=l52 lab=p2}
+C {lab_pin.sym} 1270 -70 0 1 {name=l53 lab=cmctl}
+C {lab_pin.sym} 1270 -100 0 1 {name=l54 lab=vss}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1250 50 0 0 {name=M6b l=0.13u w=1u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 1270 80 0 1 {name=l53 lab=cmctl}
-C {lab_pin.sym} 1230 50 0 0 {name=l54 lab=p2b}
-C {lab_pin.sym} 1270 20 0 1 {name=l55 lab=sharep}
-C {lab_pin.sym} 1270 50 0 1 {name=l56 lab=vdd}
+C {lab_pin.sym} 1270 80 0 1 {name=l55 lab=cmctl}
+C {lab_pin.sym} 1230 50 0 0 {name=l56 lab=p2b}
+C {lab_pin.sym} 1270 20 0 1 {name=l57 lab=sharep}
+C {lab_pin.sym} 1270 50 0 1 {name=l58 lab=vdd}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 250 0 0 {name=M7a l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 20 220 0 1 {name=l57 lab=swingn}
-C {lab_pin.sym} -20 250 0 0 {name=l58 lab=p2}
-C {lab_pin.sym} 20 280 0 1 {name=l59 lab=outn}
-C {lab_pin.sym} 20 250 0 1 {name=l60 lab=vss}
+C {lab_pin.sym} 20 220 0 1 {name=l59 lab=swingn}
+C {lab_pin.sym} -20 250 0 0 {name=l60 lab=p2}
+C {lab_pin.sym} 20 280 0 1 {name=l61 lab=outn}
+C {lab_pin.sym} 20 250 0 1 {name=l62 lab=vss}
 C {sg13g2_pr/sg13_lv_pmos.sym} 0 400 0 0 {name=M7b l=0.13u w=1u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 20 430 0 1 {name=l61 lab=outn}
-C {lab_pin.sym} -20 400 0 0 {name=l62 lab=p2b}
-C {lab_pin.sym} 20 370 0 1 {name=l63 lab=swingn}
-C {lab_pin.sym} 20 400 0 1 {name=l64 lab=vdd}
+C {lab_pin.sym} 20 430 0 1 {name=l63 lab=outn}
+C {lab_pin.sym} -20 400 0 0 {name=l64 lab=p2b}
+C {lab_pin.sym} 20 370 0 1 {name=l65 lab=swingn}
+C {lab_pin.sym} 20 400 0 1 {name=l66 lab=vdd}
 C {sg13g2_pr/sg13_lv_nmos.sym} 250 250 0 0 {name=M8a l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 270 220 0 1 {name=l65 lab=sharen}
-C {lab_pin.sym} 230 250 0 0 {name=l66 lab=p2}
-C {lab_pin.sym} 270 280 0 1 {name=l67 lab=cmctl}
-C {lab_pin.sym} 270 250 0 1 {name=l68 lab=vss}
+C {lab_pin.sym} 270 220 0 1 {name=l67 lab=sharen}
+C {lab_pin.sym} 230 250 0 0 {name=l68 lab=p2}
+C {lab_pin.sym} 270 280 0 1 {name=l69 lab=cmctl}
+C {lab_pin.sym} 270 250 0 1 {name=l70 lab=vss}
 C {sg13g2_pr/sg13_lv_pmos.sym} 250 400 0 0 {name=M8b l=0.13u w=1u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 270 430 0 1 {name=l69 lab=cmctl}
-C {lab_pin.sym} 230 400 0 0 {name=l70 lab=p2b}
-C {lab_pin.sym} 270 370 0 1 {name=l71 lab=sharen}
-C {lab_pin.sym} 270 400 0 1 {name=l72 lab=vdd}
-C {sg13g2_pr/sg13_lv_nmos.sym} 500 250 0 0 {name=M9a l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 520 220 0 1 {name=l73 lab=sensep}
-C {lab_pin.sym} 480 250 0 0 {name=l74 lab=rs}
-C {lab_pin.sym} 520 280 0 1 {name=l75 lab=vcmo}
-C {lab_pin.sym} 520 250 0 1 {name=l76 lab=vss}
-C {sg13g2_pr/sg13_lv_pmos.sym} 500 400 0 0 {name=M9b l=0.13u w=1u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 520 430 0 1 {name=l77 lab=vcmo}
-C {lab_pin.sym} 480 400 0 0 {name=l78 lab=rsb}
-C {lab_pin.sym} 520 370 0 1 {name=l79 lab=sensep}
-C {lab_pin.sym} 520 400 0 1 {name=l80 lab=vdd}
-C {sg13g2_pr/sg13_lv_nmos.sym} 750 250 0 0 {name=M10a l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 770 220 0 1 {name=l81 lab=sensen}
-C {lab_pin.sym} 730 250 0 0 {name=l82 lab=rs}
-C {lab_pin.sym} 770 280 0 1 {name=l83 lab=vcmo}
-C {lab_pin.sym} 770 250 0 1 {name=l84 lab=vss}
-C {sg13g2_pr/sg13_lv_pmos.sym} 750 400 0 0 {name=M10b l=0.13u w=1u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 770 430 0 1 {name=l85 lab=vcmo}
-C {lab_pin.sym} 730 400 0 0 {name=l86 lab=rsb}
-C {lab_pin.sym} 770 370 0 1 {name=l87 lab=sensen}
-C {lab_pin.sym} 770 400 0 1 {name=l88 lab=vdd}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1000 250 0 0 {name=M11a l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1020 220 0 1 {name=l89 lab=cmctl}
-C {lab_pin.sym} 980 250 0 0 {name=l90 lab=rs}
-C {lab_pin.sym} 1020 280 0 1 {name=l91 lab=cmref}
-C {lab_pin.sym} 1020 250 0 1 {name=l92 lab=vss}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1000 400 0 0 {name=M11b l=0.13u w=1u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 1020 430 0 1 {name=l93 lab=cmref}
-C {lab_pin.sym} 980 400 0 0 {name=l94 lab=rsb}
-C {lab_pin.sym} 1020 370 0 1 {name=l95 lab=cmctl}
-C {lab_pin.sym} 1020 400 0 1 {name=l96 lab=vdd}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1250 250 0 0 {name=M12a l=0.13u w=8u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1270 220 0 1 {name=l97 lab=sensep}
-C {lab_pin.sym} 1230 250 0 0 {name=l98 lab=rsb}
-C {lab_pin.sym} 1270 280 0 1 {name=l99 lab=outp}
-C {lab_pin.sym} 1270 250 0 1 {name=l100 lab=vss}
-T {wide, in the common-mode loop} 1290 190 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1250 400 0 0 {name=M12b l=0.13u w=16u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 1270 430 0 1 {name=l101 lab=outp}
-C {lab_pin.sym} 1230 400 0 0 {name=l102 lab=rs}
-C {lab_pin.sym} 1270 370 0 1 {name=l103 lab=sensep}
-C {lab_pin.sym} 1270 400 0 1 {name=l104 lab=vdd}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 600 0 0 {name=M13a l=0.13u w=8u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 20 570 0 1 {name=l105 lab=sensen}
-C {lab_pin.sym} -20 600 0 0 {name=l106 lab=rsb}
-C {lab_pin.sym} 20 630 0 1 {name=l107 lab=outn}
-C {lab_pin.sym} 20 600 0 1 {name=l108 lab=vss}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 750 0 0 {name=M13b l=0.13u w=16u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 20 780 0 1 {name=l109 lab=outn}
-C {lab_pin.sym} -20 750 0 0 {name=l110 lab=rs}
-C {lab_pin.sym} 20 720 0 1 {name=l111 lab=sensen}
-C {lab_pin.sym} 20 750 0 1 {name=l112 lab=vdd}
+C {lab_pin.sym} 270 430 0 1 {name=l71 lab=cmctl}
+C {lab_pin.sym} 230 400 0 0 {name=l72 lab=p2b}
+C {lab_pin.sym} 270 370 0 1 {name=l73 lab=sharen}
+C {lab_pin.sym} 270 400 0 1 {name=l74 lab=vdd}
 C {capa.sym} 1600 0 0 0 {name=cw1 value=2f}
-C {lab_pin.sym} 1600 -30 0 1 {name=l113 lab=swingp}
-C {lab_pin.sym} 1600 30 0 1 {name=l114 lab=vss}
+C {lab_pin.sym} 1600 -30 0 1 {name=l75 lab=swingp}
+C {lab_pin.sym} 1600 30 0 1 {name=l76 lab=vss}
 C {capa.sym} 1720 0 0 0 {name=cw2 value=2f}
-C {lab_pin.sym} 1720 -30 0 1 {name=l115 lab=sharep}
-C {lab_pin.sym} 1720 30 0 1 {name=l116 lab=vss}
+C {lab_pin.sym} 1720 -30 0 1 {name=l77 lab=sharep}
+C {lab_pin.sym} 1720 30 0 1 {name=l78 lab=vss}
 C {capa.sym} 1840 0 0 0 {name=cw3 value=2f}
-C {lab_pin.sym} 1840 -30 0 1 {name=l117 lab=swingn}
-C {lab_pin.sym} 1840 30 0 1 {name=l118 lab=vss}
+C {lab_pin.sym} 1840 -30 0 1 {name=l79 lab=swingn}
+C {lab_pin.sym} 1840 30 0 1 {name=l80 lab=vss}
 C {capa.sym} 1960 0 0 0 {name=cw4 value=2f}
-C {lab_pin.sym} 1960 -30 0 1 {name=l119 lab=sharen}
-C {lab_pin.sym} 1960 30 0 1 {name=l120 lab=vss}
-C {capa.sym} 2080 0 0 0 {name=cw5 value=3f}
-C {lab_pin.sym} 2080 -30 0 1 {name=l121 lab=sensep}
-C {lab_pin.sym} 2080 30 0 1 {name=l122 lab=vss}
-C {capa.sym} 2200 0 0 0 {name=cw6 value=3f}
-C {lab_pin.sym} 2200 -30 0 1 {name=l123 lab=sensen}
-C {lab_pin.sym} 2200 30 0 1 {name=l124 lab=vss}
+C {lab_pin.sym} 1960 -30 0 1 {name=l81 lab=sharen}
+C {lab_pin.sym} 1960 30 0 1 {name=l82 lab=vss}
 T {typed out by cells/cmfb.tcl, edit that file} -600 -480 0 0 0.2 0.2 {}

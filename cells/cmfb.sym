@@ -8,9 +8,9 @@ V {}
 S {}
 E {}
 L 4 -80 -20 80 -20 {}
-L 4 -80 260 80 260 {}
-L 4 -80 -20 -80 260 {}
-L 4 80 -20 80 260 {}
+L 4 -80 220 80 220 {}
+L 4 -80 -20 -80 220 {}
+L 4 80 -20 80 220 {}
 B 5 -102.5 -2.5 -97.5 2.5 {name=vdd dir=inout}
 B 5 -102.5 17.5 -97.5 22.5 {name=vss dir=inout}
 B 5 -102.5 37.5 -97.5 42.5 {name=outp dir=inout}
@@ -22,8 +22,6 @@ B 5 -102.5 117.5 -97.5 122.5 {name=p1 dir=in}
 B 5 -102.5 137.5 -97.5 142.5 {name=p1b dir=in}
 B 5 -102.5 157.5 -97.5 162.5 {name=p2 dir=in}
 B 5 -102.5 177.5 -97.5 182.5 {name=p2b dir=in}
-B 5 -102.5 197.5 -97.5 202.5 {name=rs dir=in}
-B 5 -102.5 217.5 -97.5 222.5 {name=rsb dir=in}
 L 4 -100 0 -80 0 {}
 T {vdd} -75 -6 0 0 0.15 0.15 {}
 L 4 -100 20 -80 20 {}
@@ -46,9 +44,5 @@ L 4 -100 160 -80 160 {}
 T {p2} -75 154 0 0 0.15 0.15 {}
 L 4 -100 180 -80 180 {}
 T {p2b} -75 174 0 0 0.15 0.15 {}
-L 4 -100 200 -80 200 {}
-T {rs} -75 194 0 0 0.15 0.15 {}
-L 4 -100 220 -80 220 {}
-T {rsb} -75 214 0 0 0.15 0.15 {}
 T {@symname} -40 -45 0 0 0.2 0.2 {}
-T {@name} -40 265 0 0 0.2 0.2 {}
+T {@name} -40 225 0 0 0.2 0.2 {}

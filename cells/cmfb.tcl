@@ -8,14 +8,17 @@ proc tgate {number x y a b clock clockb {comment ""} {wn 0.5u} {wp 1u} {fingers 
 sheet cmfb
 pins -600 -400 {
     vdd inout vss inout outp inout outn inout cmctl out cmref in vcmo in
-    p1 in p1b in p2 in p2b in rs in rsb in
+    p1 in p1b in p2 in p2b in
 }
 
 # sense capacitors
-device cap C1 0 -400 {c0 cmctl c1 sensep} {w 10u l 10u} {cr, 0.15 pF}
-device cap C2 200 -400 {c0 cmctl c1 sensen} {w 10u l 10u}
-device cap C3 400 -400 {c0 sharep c1 swingp} {w 7.07u l 7.07u} {cs, half of cr}
-device cap C4 600 -400 {c0 sharen c1 swingn} {w 7.07u l 7.07u}
+# They stay on the outputs in reset too, so the common-mode loop holds the outputs at vcmo
+# while the clocks refresh them.
+device cap C1 0 -400 {c0 cmctl c1 outp} {w 7.07u l 7.07u} {cr}
+device cap C2 200 -400 {c0 cmctl c1 outn} {w 7.07u l 7.07u}
+device cap C3 400 -400 {c0 sharep c1 swingp} {w 10u l 10u} {cs, twice cr}
+device cap C4 600 -400 {c0 sharen c1 swingn} {w 10u l 10u}
+device cap C5 800 -400 {c0 cmctl c1 vss} {w 14.1u l 14.1u} {with cr, divides the common-mode loop gain for phase margin}
 
 # refresh in phase 1
 tgate 1 0 -100 swingp vcmo p1 p1b {small switches, cmfb is not speed critical}
@@ -29,15 +32,6 @@ tgate 6 1250 -100 sharep cmctl p2 p2b
 tgate 7 0 250 swingn outn p2 p2b
 tgate 8 250 250 sharen cmctl p2 p2b
 
-# precharge in reset
-# The sense capacitors leave the outputs while they are precharged, so the op-amp never
-# fights vcmo, which comes from a high-impedance ladder.
-tgate 9 500 250 sensep vcmo rs rsb
-tgate 10 750 250 sensen vcmo rs rsb
-tgate 11 1000 250 cmctl cmref rs rsb
-tgate 12 1250 250 sensep outp rsb rs {wide, in the common-mode loop} 8u 16u 2
-tgate 13 0 600 sensen outn rsb rs {} 8u 16u 2
-
-wires 1600 0 {swingp 2f sharep 2f swingn 2f sharen 2f sensep 3f sensen 3f}
+wires 1600 0 {swingp 2f sharep 2f swingn 2f sharen 2f}
 
 save

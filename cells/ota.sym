@@ -8,9 +8,9 @@ V {}
 S {}
 E {}
 L 4 -80 -20 80 -20 {}
-L 4 -80 180 80 180 {}
-L 4 -80 -20 -80 180 {}
-L 4 80 -20 80 180 {}
+L 4 -80 200 80 200 {}
+L 4 -80 -20 -80 200 {}
+L 4 80 -20 80 200 {}
 B 5 -102.5 -2.5 -97.5 2.5 {name=vdd dir=inout}
 B 5 -102.5 17.5 -97.5 22.5 {name=vss dir=inout}
 B 5 -102.5 37.5 -97.5 42.5 {name=inp dir=in}
@@ -22,6 +22,7 @@ B 5 97.5 37.5 102.5 42.5 {name=cmref dir=out}
 B 5 -102.5 97.5 -97.5 102.5 {name=ibias dir=inout}
 B 5 -102.5 117.5 -97.5 122.5 {name=x1p dir=inout}
 B 5 -102.5 137.5 -97.5 142.5 {name=x1n dir=inout}
+B 5 -102.5 157.5 -97.5 162.5 {name=trimcm dir=inout}
 L 4 -100 0 -80 0 {}
 T {vdd} -75 -6 0 0 0.15 0.15 {}
 L 4 -100 20 -80 20 {}
@@ -44,5 +45,7 @@ L 4 -100 120 -80 120 {}
 T {x1p} -75 114 0 0 0.15 0.15 {}
 L 4 -100 140 -80 140 {}
 T {x1n} -75 134 0 0 0.15 0.15 {}
+L 4 -100 160 -80 160 {}
+T {trimcm} -75 154 0 0 0.15 0.15 {}
 T {@symname} -40 -45 0 0 0.2 0.2 {}
-T {@name} -40 185 0 0 0.2 0.2 {}
+T {@name} -40 205 0 0 0.2 0.2 {}

@@ -5,7 +5,7 @@
 + ibias ibtrim t0 t1 t2 t3 t4 t5
 
 * op-amp: the p-side summing node is its inverting input
-xota vdd vss sumn sump outp outn vcmo vcmi p1 p1b p2 p2b rs rsb ibias ibtrim t0 t1 t2 t3 t4 t5 ota1
+xota vdd vss sumn sump outp outn vcmo vcmi p1 p1b p2 p2b ibias ibtrim t0 t1 t2 t3 t4 t5 ota1
 
 * p-side bottom plate
 xsinp inp botp si sib vdd vss tgate wn=8u wp=16u

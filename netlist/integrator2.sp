@@ -3,7 +3,7 @@
 .subckt integrator2 vdd vss inp inn outp outn vrefp vrefn vcmo vcmi
 + p1 p1b p2 p2b p1d p1db p2d p2db fh fhb fl flb rs rsb ibias
 
-xota vdd vss sumn sump outp outn vcmo p1 p1b p2 p2b rs rsb ibias ota2
+xota vdd vss sumn sump outp outn vcmo p1 p1b p2 p2b ibias ota2
 
 * Cs2 bottom plates: x1 in phase 1, vcmo in phase 2
 xsinp inp sbotp p1d p1db vdd vss tgate wn=4u wp=8u

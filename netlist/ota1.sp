@@ -1,15 +1,21 @@
 * first op-amp: ota, its common-mode feedback and the offset trim
 
-.subckt ota1 vdd vss inp inn outp outn vcmo vcmi p1 p1b p2 p2b rs rsb ibias ibtrim t0 t1 t2 t3 t4 t5
-xamp vdd vss inp inn outp outn cmctl cmref ibias x1p x1n ota
-xcmfb vdd vss outp outn cmctl cmref vcmo p1 p1b p2 p2b rs rsb cmfb
+.subckt ota1 vdd vss inp inn outp outn vcmo vcmi p1 p1b p2 p2b ibias ibtrim t0 t1 t2 t3 t4 t5
+xamp vdd vss inp inn outp outn cmctl cmref ibias x1p x1n trimcm ota
+xcmfb vdd vss outp outn cmctl cmref vcmo p1 p1b p2 p2b cmfb
 
 * a higher code steers more current into x1n, which raises outp, so the
 * modulator counts more ones
 xtrim vdd vss t0 t1 t2 t3 t4 t5 x1n x1p vcmi ibtrim trim_dac
 
+* The trim dac adds 63 units to the first stage at every code, about 4 uA that does not
+* follow the op-amp bias. A second dac with both outputs on trimcm lets the op-amp sink
+* the same current.
+xtrimcm vdd vss vss vss vss vss vss vss trimcm trimcm vcmi ibtrim trim_dac
+
 cw1 cmctl vss 5f
 cw2 cmref vss 5f
 cw3 x1p vss 5f
 cw4 x1n vss 5f
+cw5 trimcm vss 3f
 .ends ota1

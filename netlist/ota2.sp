@@ -1,8 +1,8 @@
 * second op-amp: ota and its common-mode feedback
 
-.subckt ota2 vdd vss inp inn outp outn vcmo p1 p1b p2 p2b rs rsb ibias
-xamp vdd vss inp inn outp outn cmctl cmref ibias x1p x1n ota
-xcmfb vdd vss outp outn cmctl cmref vcmo p1 p1b p2 p2b rs rsb cmfb
+.subckt ota2 vdd vss inp inn outp outn vcmo p1 p1b p2 p2b ibias
+xamp vdd vss inp inn outp outn cmctl cmref ibias x1p x1n vss ota
+xcmfb vdd vss outp outn cmctl cmref vcmo p1 p1b p2 p2b cmfb
 
 cw1 cmctl vss 5f
 cw2 cmref vss 5f
