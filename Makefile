@@ -49,13 +49,27 @@ CROSSING_CORNERS := slow_hot fast_cold fast_hot_low slow_bcs fast_wcs
 CROSSING_BENCHES := bias refgen tgate comparator clockgen trim_dac ota1_loop ota2_loop ota1_noise trim startup
 CROSSING_RUNS := $(foreach corner,$(CROSSING_CORNERS),$(foreach bench,$(CROSSING_BENCHES),$(bench).$(corner)))
 CROSSING_RUNS += $(foreach corner,slow_cold fast_hot,trim_direction_code0.$(corner) trim_direction_code63.$(corner))
-CROSSING_RUNS += $(foreach corner,tt fast_hot,swing_high.$(corner) swing_low.$(corner))
+CROSSING_RUNS += $(foreach corner,tt fast_hot,swing_positive.$(corner) swing_negative.$(corner))
+RZ_CORNERS := tt slow_cold fast_hot $(CROSSING_CORNERS)
+CROSSING_RUNS += $(foreach corner,tt slow_cold fast_hot,ota1_loop.$(corner))
+CROSSING_RUNS += $(RZ_CORNERS:%=ota1_loop_fixed_rz.%)
 
 .PHONY: crossings
 crossings: cells
 	@mkdir -p build/crossings
 	$(MAKE) $(CROSSING_RUNS:%=build/crossings/%.log)
 	tclsh crossings/report.tcl build/crossings > doc/crossings.rst
+
+# the fixed rppd variant of the nulling resistor, built in a patched copy of the tree
+build/crossings/fixed_rz/.built:
+	rm -rf $(@D) && mkdir -p $(@D)
+	tar --exclude=./build --exclude=./.git -cf - . | tar -xf - -C $(@D)
+	patch -d $(@D) -p1 < crossings/fixed_rz.patch
+	$(MAKE) -C $(@D) schematics cells
+	touch $@
+
+build/crossings/ota1_loop_fixed_rz.%.log: build/crossings/fixed_rz/.built
+	-cd build/crossings/fixed_rz && signoff sim crossings/alamid.toml ota1_loop --corner $* --out build/run.$* > ../$(@F) 2>&1
 
 # a missed row is a result to record, so the run goes on
 build/crossings/%.log:

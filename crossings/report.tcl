@@ -60,3 +60,41 @@ foreach log $logs {
         set first 0
     }
 }
+
+# tracking rz against the fixed rppd of its tt value
+proc figure {log name} {
+    if {![file exists $log]} {
+        return "no run"
+    }
+    set channel [open $log]
+    set text [read $channel]
+    close $channel
+    if {[regexp "(?:^|\[ ,:\])$name=(\[-0-9.e+\]+)" $text -> value]} {
+        return [format %.3g $value]
+    }
+    return "not measured"
+}
+
+puts ""
+puts "Tracking Rz against a fixed rppd"
+puts "--------------------------------"
+puts ""
+puts "ota1_loop runs once with the triode Rz devices of the design and once on a copy of the tree patched with crossings/fixed_rz.patch, which puts in fixed rppd resistors of the Ron that the triode devices have at tt."
+puts ""
+puts ".. list-table::"
+puts "   :header-rows: 1"
+puts ""
+puts "   * - Corner"
+puts "     - Ron gm, triode"
+puts "     - Ron gm, rppd"
+puts "     - Phase margin, triode (deg)"
+puts "     - Phase margin, rppd (deg)"
+foreach corner {tt slow_cold fast_hot slow_hot fast_cold fast_hot_low slow_bcs fast_wcs} {
+    set tracking [file join $folder ota1_loop.$corner.log]
+    set fixed [file join $folder ota1_loop_fixed_rz.$corner.log]
+    puts "   * - $corner"
+    puts "     - [figure $tracking rz_gm]"
+    puts "     - [figure $fixed rz_gm]"
+    puts "     - [figure $tracking pm_deg]"
+    puts "     - [figure $fixed pm_deg]"
+}
