@@ -4,91 +4,67 @@ ALAMID modulator, +0.2 V differential input, 256-clock record after reset
 .include ../netlist/integrator1.sp
 .include ../netlist/integrator2.sp
 .include ../netlist/modulator.sp
-
-* A loose truncation tolerance keeps the 266 clocks near 6 CPU minutes. With the default
-* pivot threshold the run stalled at switching edges (timestep too small).
-.option method=gear reltol=1e-3 trtol=20 pivrel=1e-2
+.include modulator_drive.inc
+.include strobe_steps.inc
 
 .param vin=0.2
-.param period=500n
-.param trelease=5u
-
-* Supply, and references through 10 ohm. The 1 nH bond wire is left out, because ngspice
-* stalled near it and a run with it counted 7 ones more, which is not yet understood.
-vdd vdd 0 {vdd}
-vrp vrp 0 {vrefp}
-rrp vrp vrefp 10
-vrn vrn 0 {vrefn}
-rrn vrn vrefn 10
-
-* input through the source impedance
-vip ip 0 {vcm + vin/2}
-vim im 0 {vcm - vin/2}
-rip ip inp 1k
-rim im inn 1k
-
-* clock and logic pins, 50 ohm and 1 ns edges
-vclk clk0 0 pulse(0 {vdd} {period/2} 1n 1n {period/2 - 1n} {period})
-rclk clk0 clk 50
-vrst rst0 0 pwl(0 {vdd} {trelease} {vdd} {trelease + 1n} 0)
-rrst rst0 rst 50
-vcal cal0 0 0
-rcal cal0 cal 50
-vt5 t50 0 {vdd}
-rt5 t50 t5 50
-vt4 t40 0 0
-rt4 t40 t4 50
-vt3 t30 0 0
-rt3 t30 t3 50
-vt2 t20 0 0
-rt2 t20 t2 50
-vt1 t10 0 0
-rt1 t10 t1 50
-vt0 t00 0 0
-rt0 t00 t0 50
-
-xdut vdd 0 inp inn vrefp vrefn clk rst cal t0 t1 t2 t3 t4 t5 bit modulator
-
-* next-stage load on the bit
-cbit bit 0 20f
+.param cal=0
+.param code=32
 
 .control
 set num_threads=1
-save bit vdd vrp vrn vdd#branch vrp#branch vrn#branch xdut.xint2.sump xdut.xint2.sumn
+save bit vdd vrp vrn vdd#branch vrp#branch vrn#branch xdut.p1 xdut.vcmo xdut.vcmi
++ xdut.x1p xdut.x1n xdut.x2p xdut.x2n
++ xdut.xint1.sump xdut.xint1.sumn xdut.xint2.sump xdut.xint2.sumn
 tran 20n 133.5u 0 10n
+.endc
 
-* one bit a clock, read late in phase 1 on a 20 ns grid
-let vsup = v(vdd)[0]
-set vsup = "$&vsup"
-linearize v(bit)
-let first = 272
-let ones = 0
+.include decisions.inc
+
+.control
+* output common modes in the last phase 1 before release
+let cm1 = (v(xdut.x1p) + v(xdut.x1n)) / 2 - v(xdut.vcmo)
+let cm2 = (v(xdut.x2p) + v(xdut.x2n)) / 2 - v(xdut.vcmo)
+meas tran cm1_reset find cm1 at=4.94u > /dev/null
+meas tran cm2_reset find cm2 at=4.94u > /dev/null
+let cm1_reset_mv = 1e3 * cm1_reset
+let cm2_reset_mv = 1e3 * cm2_reset
+echo "cm1_reset_mv = $&cm1_reset_mv"
+echo "cm2_reset_mv = $&cm2_reset_mv"
+
+* clocks after release until each summing-node common mode stays within 10 mV of vcmi,
+* read late in phase 1
+let sum1 = (v(xdut.xint1.sump) + v(xdut.xint1.sumn)) / 2 - v(xdut.vcmi)
+let sum2 = (v(xdut.xint2.sump) + v(xdut.xint2.sumn)) / 2 - v(xdut.vcmi)
+let sum1_clocks = 1
+let sum2_clocks = 1
 let k = 0
 while k lt 256
-  let index = first + 25 * k
-  if v(bit)[index] gt $vsup / 2
-    let ones = ones + 1
+  let tsample = 5.44u + k * 500n
+  meas tran sum1_error find sum1 at=$&tsample > /dev/null
+  meas tran sum2_error find sum2 at=$&tsample > /dev/null
+  if abs(sum1_error) gt 10m
+    let sum1_clocks = k + 2
+  end
+  if abs(sum2_error) gt 10m
+    let sum2_clocks = k + 2
   end
   let k = k + 1
 end
-let density = ones / 256
-set ones = "$&ones"
-set density = "$&density"
-setplot tran1
-echo "ones = $ones"
-echo "density = $density"
+echo "sum1_clocks = $&sum1_clocks"
+echo "sum2_clocks = $&sum2_clocks"
 
 * power over the record, supply and references
-meas tran idd avg vdd#branch from=5.25u to=133.25u
-meas tran irp avg vrp#branch from=5.25u to=133.25u
-meas tran irn avg vrn#branch from=5.25u to=133.25u
-let power_mw = -1e3 * ($vsup * idd + v(vrp)[0] * irp + v(vrn)[0] * irn)
+meas tran idd avg vdd#branch from=5.25u to=133.25u > /dev/null
+meas tran irp avg vrp#branch from=5.25u to=133.25u > /dev/null
+meas tran irn avg vrn#branch from=5.25u to=133.25u > /dev/null
+let power_mw = -1e3 * (v(vdd)[length(v(vdd)) - 1] * idd + v(vrp)[length(v(vrp)) - 1] * irp + v(vrn)[length(v(vrn)) - 1] * irn)
 echo "power_mw = $&power_mw"
 
-* summing-node common mode of the second op-amp
-meas tran sum2p avg xdut.xint2.sump from=5.25u to=133.25u
-meas tran sum2n avg xdut.xint2.sumn from=5.25u to=133.25u
-let sum2_cm_mv = 500*(sum2p + sum2n)
+* second op-amp summing-node common mode over the record
+meas tran sum2p avg xdut.xint2.sump from=5.25u to=133.25u > /dev/null
+meas tran sum2n avg xdut.xint2.sumn from=5.25u to=133.25u > /dev/null
+let sum2_cm_mv = 500 * (sum2p + sum2n)
 echo "sum2_cm_mv = $&sum2_cm_mv"
 .endc
 .end

@@ -5,17 +5,18 @@ ALAMID start-up: supply ramp from 0 V with reset held, and the bias from its zer
 .include ../netlist/integrator2.sp
 .include ../netlist/modulator.sp
 
-.option method=gear reltol=1e-3 trtol=20 pivrel=1e-2
+.include strobe_steps.inc
 
 .param period=500n
 
-* Supply and references ramp together from 0 V in 10 us, the references through 10 ohm
-* without their bond wire, as in the modulator bench.
+* supply and references ramp together from 0 V in 10 us, each reference through 10 ohm and 1 nH
 vdd vdd 0 pwl(0 0 10u {vdd})
 vrp vrp 0 pwl(0 0 10u {vrefp})
-rrp vrp vrefp 10
+rrp vrp vrpw 10
+lrp vrpw vrefp 1n
 vrn vrn 0 pwl(0 0 10u {vrefn})
-rrn vrn vrefn 10
+rrn vrn vrnw 10
+lrn vrnw vrefn 1n
 
 * inputs at the common mode
 vin vi 0 pwl(0 0 10u {vcm})
@@ -52,8 +53,40 @@ xloadt obt obt vdds vdds sg13_lv_pmos w=4u l=1u
 .control
 set num_threads=1
 save vdd xbias.degen xdut.xbias.degen xdut.x1p xdut.x1n xdut.x2p xdut.x2n
-+ xdut.xint1.sump xdut.xint1.sumn xdut.xint2.sump xdut.xint2.sumn
++ xdut.xint1.sump xdut.xint1.sumn xdut.xint2.sump xdut.xint2.sumn xdut.vcmo xdut.vcmi
 tran 20n 34u 0 10n
+
+* output common modes in the last phase 1 before release
+let cm1_reset = (v(xdut.x1p) + v(xdut.x1n)) / 2 - v(xdut.vcmo)
+let cm2_reset = (v(xdut.x2p) + v(xdut.x2n)) / 2 - v(xdut.vcmo)
+meas tran cm1_late find cm1_reset at=11.94u > /dev/null
+meas tran cm2_late find cm2_reset at=11.94u > /dev/null
+let cm1_reset_mv = 1e3 * cm1_late
+let cm2_reset_mv = 1e3 * cm2_late
+echo "cm1_reset_mv = $&cm1_reset_mv"
+echo "cm2_reset_mv = $&cm2_reset_mv"
+
+* clocks after release until each summing-node common mode stays within 10 mV of vcmi,
+* read late in phase 1
+let sum1_vcmi = (v(xdut.xint1.sump) + v(xdut.xint1.sumn)) / 2 - v(xdut.vcmi)
+let sum2_vcmi = (v(xdut.xint2.sump) + v(xdut.xint2.sumn)) / 2 - v(xdut.vcmi)
+let sum1_clocks = 1
+let sum2_clocks = 1
+let k = 0
+while k lt 43
+  let tsample = 12.44u + k * 500n
+  meas tran sum1_error find sum1_vcmi at=$&tsample > /dev/null
+  meas tran sum2_error find sum2_vcmi at=$&tsample > /dev/null
+  if abs(sum1_error) gt 10m
+    let sum1_clocks = k + 2
+  end
+  if abs(sum2_error) gt 10m
+    let sum2_clocks = k + 2
+  end
+  let k = k + 1
+end
+echo "sum1_clocks = $&sum1_clocks"
+echo "sum2_clocks = $&sum2_clocks"
 
 * every quantity read once a clock, late in phase 1, where the outputs are held
 let bias = v(xdut.xbias.degen)

@@ -20,7 +20,7 @@ Printed figures that no locked row holds are marked as printed.
      - Reset that shorts each integrating capacitor ties the op-amp input to its own output at 0.6 V.
        At slow_cold the PMOS pair then starves its tail, the op-amps latch near the supply, and the summing nodes take 8 to 19 clocks to return to 0.3 V after reset.
      - high
-     - Reset ties the summing nodes to VCMI and shorts the two outputs together, and the CMFB sense capacitors are precharged.
+     - Reset ties the summing nodes to VCMI and shorts the two outputs together, while the common-mode loop keeps working (case 13).
      - startup bench releases reset at every corner (settle_us).
        The modulator bench starts from reset at every corner (density).
    * - 2
@@ -55,7 +55,7 @@ Printed figures that no locked row holds are marked as printed.
    * - 7
      - The start-up budget held only the bias, while the CMFB sense capacitors that start at 0 V need 14 to 32 us to close the common-mode error.
      - medium
-     - The CMFB sense capacitors are precharged in reset, and the startup bench ramps the supply with reset held and releases it 2 us after the ramp.
+     - The CMFB keeps refreshing its sense capacitors through reset, so they settle while the supply ramps, and the startup bench ramps the supply with reset held and releases it 2 us after the ramp.
      - startup bench (settle_us) at every corner.
    * - 8
      - The schematic configuration alone runs no DRC, LVS or extraction, so the extracted rows and a layout fault have nothing to run on.
@@ -80,3 +80,86 @@ Printed figures that no locked row holds are marked as printed.
      - The startup bench also runs a bias with the supply already steady and initialised in its zero-current state, and fails unless it settles within 2 us.
        The limit matters, because the bias grows out of that state from leakage alone, in 7.5 us at tt with the start-up device removed (one startup bench run at tt on a copy of the bias without it), against 0.11 us with it.
      - startup bench (steady_settle_us at every corner, printed, and the bench fails without a start).
+
+Review of the first cut
+-----------------------
+
+The first cut was read as netlists and run at tt and at the other corners named below.
+The fixes and figures in this table come from schematic runs of the named benches after the repairs.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 12
+     - Whole-modulator runs stopped with "timestep too small", because a loose truncation tolerance let the step grow past the StrongARM's regeneration on a small input (slow_cold, x2 of -0.34 mV at 19.25 us), and one tt decision of 257 disagreed with x2.
+     - high
+     - Every whole-modulator bench shares one step control that places breakpoints every 0.25 ns from 4 to 10.5 ns after each rising clock edge, with the default truncation tolerance elsewhere.
+     - ones_density at every corner and the trim_direction rows at tt, on runs that finish.
+       The project's row decision_errors counts decisions against the sign of x2 above 1 mV at every corner.
+   * - 13
+     - In reset the common-mode loop was open, so the outputs left VCMO by up to 0.67 V and the summing nodes needed up to 22 clocks after release to return within 10 mV of VCMI.
+     - high
+     - The CMFB keeps refreshing through reset, without precharge switches.
+     - Project rows reset_cm_ota1 and reset_cm_ota2 (within 50 mV of VCMO late in reset) and release_sum1 and release_sum2 (at most 2 clocks), in the modulator and startup benches at every corner.
+   * - 14
+     - At cmctl = cmref the tail and the loads disagreed, so the CMFB left the second op-amp's outputs 11 mV above VCMO.
+     - medium
+     - The control device copies its reference at equal Vds, and the tail covers the loads at the driver's gate voltage.
+       A replica of the trim DAC sinks the trim current that the tail does not follow.
+     - Project rows opamp_cm_error and opamp_cm_error_2 (within 5 mV of VCMO), ota1_loop and ota2_loop at every corner.
+   * - 15
+     - The second op-amp's drivers kept only 16 to 28 mV of Vds - Vdsat at tt.
+     - medium
+     - A narrow cascode bias diode fed by half the bias current.
+     - Project rows driver_headroom and driver_headroom_2 (at least 50 mV), read from bench-side copies of the drivers.
+   * - 16
+     - The Rz replica set Ron gm near 1.7 instead of 2, because its narrow device had a threshold 38 mV above the Rz device.
+     - medium
+     - The replica is one finger of the Rz device at the driver's current density, so the finger count sets the ratio.
+     - Project rows nulling_ratio and nulling_ratio_2 (1.8 to 2.2) at every corner.
+   * - 17
+     - A fixed rppd of the tt value held the phase margin as well as the triode Rz at the three corners, so the tracking resistor had not shown its worth.
+     - medium
+     - ota1_loop runs with the triode Rz and with a fixed rppd of its tt Ron (a patch applied to a copy of the tree) at every crossing, passives against transistors included.
+     - make crossings, recorded in the crossings report.
+       Over the three corners and the five crossings the triode Rz keeps Ron gm within 2.11 to 2.26, while the fixed rppd spreads from 1.84 to 2.39, lowest where slow devices meet bcs passives and highest where fast devices meet wcs passives.
+       The phase margin does not show it at the present Cc: the triode version stays within 83.4 to 89.4 deg and the rppd version within 86.3 to 90.4 deg, because the loop has about 30 deg to spare and the zero sits well above the unity-gain frequency either way.
+       The tracking earns its place only once Cc is cut toward the margin limit, which the common-mode loop, sharing Cc, does not allow today.
+   * - 18
+     - At +0.2 V x1 already spanned -0.19 to +0.41 V against about 0.53 V of output range, and the -6 dBFS sine peaks higher.
+     - medium
+     - Swing benches at +0.4 V and -0.4 V print the density and the peaks of x1 and x2 against the range that keeps the output devices saturated.
+     - Project rows swing_density_positive and swing_density_negative (0.75 and 0.25, plus or minus 0.02) and the four swing margins (80 mV on x1, 150 mV on x2), at slow_cold in CI.
+   * - 19
+     - Tightening the whole record costs 1.8 to 3.3 times the CPU, and a CI that runs every whole-modulator record at every corner would pass 30 minutes on 8 cores.
+     - high
+     - Short steps only around each strobe, trim_direction one deck a code at tt, the swing benches at slow_cold, the comparator's mismatch at tt, and faults aimed at short rows.
+     - The README gives the CPU time of each bench from the last full run.
+       A resolved record still takes 12 to 16 CPU minutes against 7, which stands open.
+   * - 20
+     - Once a cell is drawn its devices are renumbered, so a bench that reads @n.xota.xm14... fails and voids every figure of its run.
+     - high
+     - The loop benches read bench-side copies of the loads, drivers and nulling device, driven from labelled nets, and the swing benches read replicas of the output stage.
+     - ota1_loop and ota2_loop, which read no device of the cells.
+   * - 21
+     - The planted fault patches cells/ota.tcl, which no longer reaches the benches once ota is drawn and extracted.
+     - high
+     - Open until ota is drawn: the fault must then patch what the extraction reads, or aim at a cell that stays schematic.
+     - The planted fault is caught on the schematic (opamp_dc_gain falls to 46 dB at tt).
+   * - 22
+     - The noise and distortion budget added to exactly 80 dB at fast_hot, and nothing measured the op-amp's noise.
+     - high
+     - The ota1_noise bench prints the white density, the flicker corner and the in-band noise at every corner against the budget's lines.
+     - Project rows opamp_thermal_noise and opamp_flicker_noise, missed and open (265 and 214 uV2 at fast_hot against 60 and 30).
+       Three sizing attempts are recorded among the design failures, and chopping the first op-amp is the proposed fix, which changes the architecture.
+   * - 23
+     - A DC input swings less than the sine it stands for, and the negative side was never driven.
+     - medium
+     - Swing benches at +0.4 V and -0.4 V with 80 mV (x1) and 150 mV (x2) to spare.
+     - The swing rows of case 18. The sine's own peaks come with the model.

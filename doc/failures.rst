@@ -114,3 +114,60 @@ Noise bandwidth read the gate feedthrough
    The first form of the ota1_noise bench integrated the squared transfer from the injection source to the Cs1 top plates up to the 1 GHz end of its sweep.
    Above 100 MHz that transfer levels out near Cgs/(Cgs + Cs1 + Ci1), so the figure grew with the pair's gate area and with the sweep's end (52 of 75 MHz above 100 MHz in the third noise attempt).
    Fix: the bandwidth is (pi/2) times the -3 dB frequency of that transfer, the single-pole figure of the noise budget.
+
+Comparator regeneration stepped over
+   The trim_direction run at slow_cold stopped at 19.258 us.
+   The strobe at 19.25 us met x2 of -0.34 mV, the StrongARM hovered for about 2 ns, and under a truncation tolerance of 20 the step had grown to 0.23 ns when it regenerated.
+   The sg13_lv devices are OSDI models that restart every retry from the failed iterate, so every cut after that step failed.
+   The same control let one tt decision of 257 disagree with x2 (-1.6 mV at 80.755 us) and stopped the fast_hot modulator run at 120.75 us.
+   Fix: every whole-modulator bench shares one step control, with breakpoints every 0.25 ns from 4 to 10.5 ns after each rising clock edge and the default truncation tolerance elsewhere.
+   Phase 1 crosses half the supply 4.4 ns (fast_hot) to 7.4 ns (slow_cold) after the edge, and the bit has settled 1.6 ns later at the smallest input met.
+   With the bond wire back, the modulator bench counts 160 ones at tt, slow_cold and fast_hot with no decision against x2 (smallest x2 at a strobe 1.27, 0.17 and 0.048 mV), and the trim_direction benches finish with 125 and 132 ones at tt and at slow_cold.
+   After the op-amps kept their common-mode loop working in reset it counts 161 ones at tt and 160 at fast_hot, again with no decision against x2.
+
+Count moved with the reference bond wire
+   A fast_hot run with the 1 nH bond wire and the KLU solver had counted 165 ones against 158 without it.
+   The difference came from the step control and not from the wire, because with the strobe windows resolved the modulator bench counts 160 ones at every corner with the wire in place.
+   Fix: 10 Ohm and 1 nH on each reference in every whole-modulator bench, and no extra decoupling in refgen.
+
+Whole-modulator records over their CPU budget
+   A 256-clock record with resolved strobes takes 742 to 957 CPU seconds a corner (modulator, trim_direction and swing benches), against 7 minutes.
+   Each timepoint costs about 9.5 ms, almost all of it in the OSDI device loads, and a clock takes about 340 timepoints: 160 in the strobe window, 90 at the falling clock edge and the rest at the 10 ns step limit.
+   A 25 ns step limit saved 10 % and moved the tt count to 161, so it was not kept.
+   Open.
+
+Reset leaves the output common mode off VCMO
+   With the common-mode loop open in reset, the outputs of the first op-amp sat 427 mV above VCMO at tt, 539 mV below it at slow_cold and 671 mV above it at fast_hot, and those of the second op-amp 498 to 681 mV above it (modulator bench).
+   After release the first summing node needed 18 to 22 clocks, and the second 9 to 14, to stay within 10 mV of VCMI.
+   The release transient also carried x1 to -0.47 and +0.62 V in the +0.4 V swing run at slow_cold, 178 mV above the highest level at which the PMOS sources stay saturated.
+   Fix: the common-mode loop keeps working in reset.
+   The modulator bench then reads the output common modes within 5 mV of VCMO late in reset, and both summing nodes within 10 mV of VCMI from the first clock after release, at tt and fast_hot, and so does the startup bench at every corner.
+
+Operating point lost at slow_cold
+   With the common-mode loop working in reset, the modulator bench at slow_cold found no operating point: gmin stepping and source stepping failed, and the transient that ngspice starts in their place stopped at its first timepoint.
+   The op-amps with the open loop in reset converged at once at the same corner, and the bond wire is not the cause, since a run with 1 mOhm in place of each wire stops in the same way.
+   The CMFB control nodes connect only to capacitors and gates once the reset switches that tied them to cmref are gone, so at -40 C nothing but gate leakage defines them at DC.
+   Fix: the supply, the references and the input of the whole-modulator benches rise from 0 V in 200 ns, so the operating point is the trivial one at 0 V and reset brings the circuit to its state, which the reset rows check.
+
+Tail and loads apart at the balance point
+   At cmctl = cmref the tail of the first op-amp gave 20 uA against loads of 2 x 12.5 uA, and that of the second 12 uA against 2 x 7.5 uA, so the switched-capacitor CMFB left the second op-amp's outputs at 0.611 V.
+   The first op-amp came within 1 mV only because two ratio errors cancelled (the loads ran 5.63 times their reference instead of 5, at 0.396 V against 0.222 V of Vds).
+   Fix: the control device copies its reference at equal Vds through two cascodes that hold its drain at cmref, and the tail is 2.25 times the bias, which covers the loads at the driver's gate voltage.
+   ota1_loop reads the output common mode 1.1, 3.6 and -2.1 mV from VCMO at tt, slow_cold and fast_hot, and ota2_loop 0.7, 2.9 and -1.3 mV.
+
+Trim current not followed by the op-amp bias
+   The trim DAC adds 63 units, 3.5 to 4.3 uA, to the first-stage outputs at every code, a current set by an rppd resistor that the op-amp's tail does not follow, so it moved the balance point with the corner.
+   Fix: a second trim DAC with both outputs joined feeds a diode in the op-amp, whose two copies sink the same current from the first-stage outputs.
+
+Drivers near triode in the second op-amp
+   The second op-amp's drivers kept only 16 to 28 mV of Vds - Vdsat at tt (the first op-amp's 40 to 58 mV), because the cascode bias diode sat too high.
+   Fix: a narrow 0.15u/0.6u cascode bias diode fed by half the bias current, which leaves 92, 92 and 125 mV in the first op-amp and 62, 71 and 77 mV in the second at tt, slow_cold and fast_hot.
+
+Nulling ratio off its design value
+   The Rz replica set Ron gm near 1.7 (1.65, 1.75 and 1.69 at slow_cold, tt and fast_hot) instead of 2, because the 2 um replica device had a threshold 38 mV above the 11 um Rz device.
+   Fix: Rz is eight 2.4u/2u fingers and the replica one such finger at the driver's current density, with a slice of the cascode and driver holding its source at the first-stage level, so the finger count alone sets the ratio.
+   ota1_loop reads 2.18, 2.12 and 2.18, and ota2_loop 2.18, 2.09 and 2.18, at tt, slow_cold and fast_hot.
+
+Device reads in the loop benches
+   The loop benches read the load headroom from the op-amp's own devices (@n.xota.xm14...), which an extracted netlist renumbers, so every figure of those runs would be lost once the op-amp is drawn.
+   Fix: the benches read bench-side copies of the loads, the drivers and the nulling device, driven to the voltages of the labelled nets of the cell.
