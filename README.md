@@ -28,27 +28,60 @@ A six-bit current DAC trims the first op-amp's offset after every reset.
 
 ## Results
 
-Every figure below comes from the schematics (each leaf cell netlisted from its xschem schematic, with junction areas and estimated wire capacitors), in one run of `make test` (`signoff run signoff/alamid.toml`) on the committed sources.
-Nothing comes from an extracted layout or from the model.
-"Run stops" marks a transient that ngspice ended with "timestep too small", which is open and described under Design failures.
+Every figure below comes from the schematics (each leaf cell netlisted from its xschem schematic, with junction areas and estimated wire capacitors), in one run of `.ci/run` on a clean clone of the committed sources (`make test`, which runs `signoff run` on both configurations).
+Nothing comes from an extracted layout or from the model, because no cell is drawn yet and the model is not built.
+Rows marked open are missed and stand in `signoff/pending` with their reasons.
 
 | row | limit | tt | slow_cold | fast_hot |
 |---|---|---|---|---|
-| ones density, +0.2 V, 256 clocks | 0.605 to 0.645 | 0.625 | 0.625 | run stops (open) |
+| ones density, +0.2 V, 256 clocks | 0.605 to 0.645 | 0.629 | 0.625 | 0.625 |
+| decisions against the sign of x2 (above 1 mV) | none | 0 | 0 | 0 |
 | power, whole modulator with references | at most 0.65 mW at tt | 0.326 mW | | |
-| first op-amp DC gain | at least 60 dB | 67.9 dB | 68.7 dB | 66.1 dB |
-| first op-amp phase margin, integrator load | at least 55 deg | 82.3 | 84.3 | 79.4 |
-| first op-amp common-mode phase margin | at least 45 deg | 71.2 | 72.4 | 69.3 |
-| second op-amp phase margin | at least 55 deg | 99.5 | 101.9 | 99.2 |
-| second op-amp common-mode phase margin | at least 45 deg | 77.9 | 77.6 | 76.4 |
-| start-up after a 10 us supply ramp | at most 20 us | 8.9 us | 9.9 us | 9.9 us |
-| trim range, mid code to top code | at least 15 mV | 17.5 mV | 20.8 mV | 15.9 mV |
-| trim range, bottom code to mid code | at least 15 mV | 18.1 mV | 21.4 mV | 16.4 mV |
-| trim step (budget) | 0.5 to 0.6 mV | 0.565 | 0.670 (open) | 0.513 |
-| ones at code 0 and 63, cal asserted | more at 63 | run stops (open) | run stops (open) | 119 and 129 |
+| first op-amp DC gain | at least 60 dB | 68.8 dB | 70.2 dB | 66.7 dB |
+| first op-amp phase margin, integrator load | at least 55 deg | 85.8 | 89.4 | 83.4 |
+| first op-amp common-mode phase margin | at least 45 deg | 61.7 | 57.7 | 60.5 |
+| second op-amp phase margin | at least 55 deg | 102.3 | 105.8 | 102.7 |
+| second op-amp common-mode phase margin | at least 45 deg | 72.3 | 68.6 | 71.1 |
+| output common mode from VCMO, first and second op-amp | within 5 mV | 1.1, 0.7 mV | 3.6, 2.9 mV | -2.1, -1.3 mV |
+| driver Vds - Vdsat, first and second op-amp | at least 50 mV | 92, 62 mV | 92, 71 mV | 125, 77 mV |
+| Ron gm of the nulling device, first op-amp | 1.8 to 2.2 | 2.18 | 2.12 | 2.18 |
+| output common mode late in reset, first op-amp | within 50 mV | -2.2 mV | 1.2 mV | -4.9 mV |
+| clocks after release to VCMI within 10 mV | at most 2 | 1 | 1 | 1 |
+| start-up after a 10 us supply ramp | at most 20 us | 0.94 us | 0.94 us | 0.94 us |
+| trim range, mid code to top code | at least 15 mV | 18.4 mV | 20.6 mV | 17.2 mV |
+| trim range, bottom code to mid code | at least 15 mV | 19.0 mV | 21.2 mV | 17.7 mV |
+| trim step (budget) | 0.5 to 0.6 mV | 0.594 | 0.663 (open) | 0.554 |
+| offset before trim, one sigma of 20 samples | at most 2.5 mV | 0.74 mV | 0.80 mV | 0.67 mV |
+| trim range left beyond the offset, 20 samples | at least 3 mV | 16.7 mV | 18.1 mV | 16.0 mV |
+| trim DAC DNL, 20 samples | at most 0.5 LSB | 0.38 | 0.46 | 0.29 |
+| comparator offset, 20 samples | within 25 mV | -9.0 to 9.3 mV | | |
+| ones at code 0 and 63, cal asserted | 118 to 138, more at 63 | 125 and 131 | | |
+| density at +0.4 V and -0.4 V | 0.75 and 0.25, plus or minus 0.02 | | 0.750 and 0.250 | |
+| x1 swing margin at +0.4 V and -0.4 V | at least 80 mV | | 70 and 62 mV (open) | |
+| x2 swing margin at +0.4 V and -0.4 V | at least 150 mV | | 209 and 158 mV | |
+| first op-amp white noise in the band | at most 60 uV2 | 181 (open) | 126 (open) | 265 (open) |
+| first op-amp flicker noise in the band | at most 30 uV2 | 165 (open) | 130 (open) | 214 (open) |
 
+The noise figures are estimates from .noise, since ngspice's devices are silent in a transient.
 The rows on calibrated offset, SNDR, the model and the calibration logic are not built yet and stand in `signoff/pending` with every other open item.
-The extracted rows (DC gain, phase margin) are held on the schematic until ota1 is drawn.
+The extracted rows of `signoff/ota1.toml` (DC gain, phase margin and common-mode phase margin) are held on the schematic until ota, cmfb and trim_dac are drawn.
+The crossings outside CI are recorded in the Crossings document in doc/, which `make crossings` writes.
+
+Single-thread run time of each bench in the same run, which bounds its CPU time from above, 138 minutes in all:
+
+| bench | runs | minutes |
+|---|---|---|
+| modulator | 3 | 39.1 |
+| trim | 63 | 21.8 |
+| trim_direction_code0, trim_direction_code63 | 2 | 27.0 |
+| swing_positive, swing_negative | 2 | 25.9 |
+| startup | 3 | 8.3 |
+| comparator_offset | 20 | 4.7 |
+| comparator | 3 | 2.3 |
+| ota1_loop (both configurations), ota2_loop, ota1_noise | 15 | 7.3 |
+| clockgen, trim_dac, bias, refgen, tgate | 75 | 1.6 |
+
+A 256-clock record takes 13 to 14 minutes, against the 7 minutes of its budget, which stands open.
 
 ## Use
 
@@ -86,7 +119,8 @@ The script exits with 1 when a figure misses its limit, and with 2 when the GDS 
 | cells/ | leaf cells: xschem schematics and symbols, typed out by `cells/NAME.tcl` (`make schematics`) except the hand-drawn tgate |
 | netlist/ | the levels above, hand-written SPICE (ota1, ota2, integrator1, integrator2, modulator) |
 | benches/ | ngspice testbenches named by the locked rows and by the project's own rows in `signoff/alamid.toml`, and benches/blocks/ for each leaf cell |
-| signoff/ | sign-off configuration, the locked limits and the list of open items |
+| signoff/ | sign-off configurations (alamid, ota1), the locked limits and the list of open items |
+| crossings/ | the configuration of the crossings outside CI, the fixed-rppd variant of the nulling resistor and the report script |
 | layout/ | the script that measures LU.b and the spacing beside wide lines on a drawn GDS |
 | tests/ | planted faults (tests/faults/), test inputs (tests/cases/) and the tests of layout/rules.py |
-| doc/ | design review, design failures |
+| doc/ | design review, design failures, crossings (written by `make crossings`) |
