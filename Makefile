@@ -10,7 +10,7 @@ XSCHEM := xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set undo_type memory; s
 CELLS := $(basename $(notdir $(wildcard cells/*.sch)))
 NETLISTS := $(CELLS:%=build/cells/%.spice)
 
-.PHONY: all cells main test rules-test clean
+.PHONY: all cells layout rules main test rules-test clean
 .DELETE_ON_ERROR:
 
 all: cells
@@ -25,6 +25,26 @@ build/cells/%.spice: cells/%.sch $(wildcard cells/*.sym)
 	@grep -q '^\.subckt $* ' $@ || { echo "netlist of $* has no subcircuit"; rm -f $@; exit 1; }
 	@! grep -qi 'is missing' $@ || { echo "netlist of $* has missing symbols"; rm -f $@; exit 1; }
 
+# drawn cells: each script builds its cell in one Magic session, and the rule writes it
+MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/$(PDK)/libs.tech/magic/ihp-sg13g2.magicrc
+LAYOUTS := ota cmfb trim_dac ota1
+
+layout: $(LAYOUTS:%=build/layout/%.gds) $(LAYOUTS:%=build/layout/%.sim.spice)
+
+build/layout/%.gds: layout/%.tcl layout/marks.py
+	@mkdir -p $(@D)
+	printf 'source layout/$*.tcl\nload $*\ngds write $@\nquit -noprompt\n' > build/layout/$*.run.tcl
+	$(MAGIC) build/layout/$*.run.tcl > build/layout/$*.log 2>&1 || { cat build/layout/$*.log; exit 1; }
+	@test -s $@ || { echo "magic wrote no $@"; cat build/layout/$*.log; exit 1; }
+	$(PYTHON_EXE) layout/marks.py $@
+
+build/layout/ota1.gds: layout/ota.tcl layout/cmfb.tcl layout/trim_dac.tcl
+
+# the netlist that the benches simulate: Magic's extraction with parallel fingers merged
+build/layout/%.sim.spice: build/layout/%.gds layout/merge_fingers.tcl layout/extract.toml $(NETLISTS)
+	signoff extract layout/extract.toml $*
+	tclsh layout/merge_fingers.tcl build/extracted/$*.spice $@
+
 main: cells
 	signoff sim signoff/alamid.toml modulator --corner tt
 
@@ -32,7 +52,12 @@ rules-test:
 	@test -n "$(PYTHON_EXE)" || { echo "PYTHON_EXE must name a Python with the klayout module"; exit 1; }
 	$(PYTHON_EXE) tests/rules_test.py build/rules
 
-test: cells rules-test
+# LU.b and wide-line spacing on the drawn first op-amp
+rules: build/layout/ota1.gds
+	@test -n "$(PYTHON_EXE)" || { echo "PYTHON_EXE must name a Python with the klayout module"; exit 1; }
+	$(PYTHON_EXE) layout/rules.py $<
+
+test: cells layout rules-test rules
 	@echo "open items (signoff/pending):"
 	@cat signoff/pending
 	@status=0; \

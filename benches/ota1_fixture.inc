@@ -53,10 +53,12 @@ xrefp botp vrefn p2 p2b vdd 0 tgate wn=2u wp=4u
 xrefn botn vrefn p2 p2b vdd 0 tgate wn=2u wp=4u
 xcs1p topp botp cap_cmim w=28.23u l=28.23u
 xcs1n topn botn cap_cmim w=28.23u l=28.23u
-xci1p sump outn cap_cmim w=56.5u l=56.5u
-xci1n sumn outp cap_cmim w=56.5u l=56.5u
-xcs2p outp vcmi cap_cmim w=19.95u l=19.95u
-xcs2n outn vcmi cap_cmim w=19.95u l=19.95u
+xci1p sump outn cap_cmim w=69.07u l=69.07u
+xci1n sumn outp cap_cmim w=69.07u l=69.07u
+xcs2p outp vcmi cap_cmim w=24.42u l=24.42u
+xcs2n outn vcmi cap_cmim w=24.42u l=24.42u
+xclp outp 0 cap_cmim w=19.94u l=19.94u
+xcln outn 0 cap_cmim w=19.94u l=19.94u
 cwirep outp 0 50f
 cwiren outn 0 50f
 

@@ -41,8 +41,8 @@ xsbotp sbotp vcmo p2 p2b vdd 0 tgate wn=4u wp=8u
 xsbotn sbotn vcmo p2 p2b vdd 0 tgate wn=4u wp=8u
 xdbotp dbotp vrefn p2 p2b vdd 0 tgate wn=2u wp=4u
 xdbotn dbotn vrefn p2 p2b vdd 0 tgate wn=2u wp=4u
-xcs2p topp sbotp cap_cmim w=19.95u l=19.95u
-xcs2n topn sbotn cap_cmim w=19.95u l=19.95u
+xcs2p topp sbotp cap_cmim w=24.42u l=24.42u
+xcs2n topn sbotn cap_cmim w=24.42u l=24.42u
 xcd2p topp dbotp cap_cmim w=14.1u l=14.1u
 xcd2n topn dbotn cap_cmim w=14.1u l=14.1u
 xci2p sump outn cap_cmim w=28.23u l=28.23u

@@ -244,7 +244,7 @@ C {lab_pin.sym} -20 50 0 0 {name=l152 lab=d1}
 C {lab_pin.sym} 20 80 0 1 {name=l153 lab=vss}
 C {lab_pin.sym} 20 50 0 1 {name=l154 lab=vss}
 T {long l sets the delay} 60 -10 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 130 200 0 0 {name=C2 model=cap_cmim w=5u l=5u m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 130 200 0 0 {name=C2 model=cap_cmim w=8u l=8u m=1 spiceprefix=X}
 C {lab_pin.sym} 130 170 0 1 {name=l155 lab=g1}
 C {lab_pin.sym} 130 230 0 1 {name=l156 lab=vss}
 T {keeps gated outputs clear of the other phase} 170 140 0 0 0.2 0.2 {}
@@ -386,7 +386,7 @@ C {lab_pin.sym} 2980 50 0 0 {name=l252 lab=d2}
 C {lab_pin.sym} 3020 80 0 1 {name=l253 lab=vss}
 C {lab_pin.sym} 3020 50 0 1 {name=l254 lab=vss}
 T {long l sets the delay} 3060 -10 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 3130 200 0 0 {name=C4 model=cap_cmim w=5u l=5u m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 3130 200 0 0 {name=C4 model=cap_cmim w=8u l=8u m=1 spiceprefix=X}
 C {lab_pin.sym} 3130 170 0 1 {name=l255 lab=g2}
 C {lab_pin.sym} 3130 230 0 1 {name=l256 lab=vss}
 T {keeps gated outputs clear of the other phase} 3170 140 0 0 0.2 0.2 {}

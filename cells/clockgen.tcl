@@ -76,7 +76,7 @@ foreach {phase x clock other} {1 0 ck_n f2 2 3000 ck_p f1} {
     buffers [expr {$x + 800}] -600 $d ${d}b p${phase}d p${phase}db
 
     text $x -250 "non-overlap delay $phase"
-    delay $x 0 $d g$phase f$phase {} 5u {keeps gated outputs clear of the other phase}
+    delay $x 0 $d g$phase f$phase {} 8u {keeps gated outputs clear of the other phase}
 }
 
 # gated outputs

@@ -114,16 +114,4 @@ C {lab_pin.sym} 270 430 0 1 {name=l71 lab=cmctl}
 C {lab_pin.sym} 230 400 0 0 {name=l72 lab=p2b}
 C {lab_pin.sym} 270 370 0 1 {name=l73 lab=sharen}
 C {lab_pin.sym} 270 400 0 1 {name=l74 lab=vdd}
-C {capa.sym} 1600 0 0 0 {name=cw1 value=2f}
-C {lab_pin.sym} 1600 -30 0 1 {name=l75 lab=swingp}
-C {lab_pin.sym} 1600 30 0 1 {name=l76 lab=vss}
-C {capa.sym} 1720 0 0 0 {name=cw2 value=2f}
-C {lab_pin.sym} 1720 -30 0 1 {name=l77 lab=sharep}
-C {lab_pin.sym} 1720 30 0 1 {name=l78 lab=vss}
-C {capa.sym} 1840 0 0 0 {name=cw3 value=2f}
-C {lab_pin.sym} 1840 -30 0 1 {name=l79 lab=swingn}
-C {lab_pin.sym} 1840 30 0 1 {name=l80 lab=vss}
-C {capa.sym} 1960 0 0 0 {name=cw4 value=2f}
-C {lab_pin.sym} 1960 -30 0 1 {name=l81 lab=sharen}
-C {lab_pin.sym} 1960 30 0 1 {name=l82 lab=vss}
 T {typed out by cells/cmfb.tcl, edit that file} -600 -480 0 0 0.2 0.2 {}

@@ -32,6 +32,4 @@ tgate 6 1250 -100 sharep cmctl p2 p2b
 tgate 7 0 250 swingn outn p2 p2b
 tgate 8 250 250 sharen cmctl p2 p2b
 
-wires 1600 0 {swingp 2f sharep 2f swingn 2f sharen 2f}
-
 save

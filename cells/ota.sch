@@ -201,43 +201,4 @@ C {lab_pin.sym} 980 400 0 0 {name=l138 lab=vcas}
 C {lab_pin.sym} 1020 430 0 1 {name=l139 lab=vss}
 C {lab_pin.sym} 1020 400 0 1 {name=l140 lab=vss}
 T {narrow diode, keeps the drivers 50 mV out of triode} 1040 340 0 0 0.2 0.2 {}
-C {capa.sym} 1200 0 0 0 {name=cw1 value=5f}
-C {lab_pin.sym} 1200 -30 0 1 {name=l141 lab=tail}
-C {lab_pin.sym} 1200 30 0 1 {name=l142 lab=vss}
-C {capa.sym} 1320 0 0 0 {name=cw2 value=3f}
-C {lab_pin.sym} 1320 -30 0 1 {name=l143 lab=pctl}
-C {lab_pin.sym} 1320 30 0 1 {name=l144 lab=vss}
-C {capa.sym} 1440 0 0 0 {name=cw3 value=2f}
-C {lab_pin.sym} 1440 -30 0 1 {name=l145 lab=cmsrc}
-C {lab_pin.sym} 1440 30 0 1 {name=l146 lab=vss}
-C {capa.sym} 1560 0 0 0 {name=cw4 value=2f}
-C {lab_pin.sym} 1560 -30 0 1 {name=l147 lab=cmcas}
-C {lab_pin.sym} 1560 30 0 1 {name=l148 lab=vss}
-C {capa.sym} 1680 0 0 0 {name=cw5 value=4f}
-C {lab_pin.sym} 1680 -30 0 1 {name=l149 lab=nload}
-C {lab_pin.sym} 1680 30 0 1 {name=l150 lab=vss}
-C {capa.sym} 1800 0 0 0 {name=cw6 value=3f}
-C {lab_pin.sym} 1800 -30 0 1 {name=l151 lab=zp}
-C {lab_pin.sym} 1800 30 0 1 {name=l152 lab=vss}
-C {capa.sym} 1920 0 0 0 {name=cw7 value=3f}
-C {lab_pin.sym} 1920 -30 0 1 {name=l153 lab=zn}
-C {lab_pin.sym} 1920 30 0 1 {name=l154 lab=vss}
-C {capa.sym} 2040 0 0 0 {name=cw8 value=3f}
-C {lab_pin.sym} 2040 -30 0 1 {name=l155 lab=vrz}
-C {lab_pin.sym} 2040 30 0 1 {name=l156 lab=vss}
-C {capa.sym} 2160 0 0 0 {name=cw9 value=2f}
-C {lab_pin.sym} 2160 -30 0 1 {name=l157 lab=rzrep}
-C {lab_pin.sym} 2160 30 0 1 {name=l158 lab=vss}
-C {capa.sym} 2280 0 0 0 {name=cw10 value=2f}
-C {lab_pin.sym} 2280 -30 0 1 {name=l159 lab=rzdrv}
-C {lab_pin.sym} 2280 30 0 1 {name=l160 lab=vss}
-C {capa.sym} 2400 0 0 0 {name=cw11 value=3f}
-C {lab_pin.sym} 2400 -30 0 1 {name=l161 lab=dp}
-C {lab_pin.sym} 2400 30 0 1 {name=l162 lab=vss}
-C {capa.sym} 2520 0 0 0 {name=cw12 value=3f}
-C {lab_pin.sym} 2520 -30 0 1 {name=l163 lab=dn}
-C {lab_pin.sym} 2520 30 0 1 {name=l164 lab=vss}
-C {capa.sym} 2640 0 0 0 {name=cw13 value=3f}
-C {lab_pin.sym} 2640 -30 0 1 {name=l165 lab=vcas}
-C {lab_pin.sym} 2640 30 0 1 {name=l166 lab=vss}
 T {typed out by cells/ota.tcl, edit that file} -600 -480 0 0 0.2 0.2 {}

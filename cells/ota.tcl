@@ -22,8 +22,8 @@ device nmos M29 800 -300 {D cmcas G cmcas S cmref B vss} {w 6u l 1u}
 device nmos M7 800 -400 {D cmref G cmref S vss B vss} {w 6u l 1u}
 
 # load reference
-# The loads sit at a higher Vds than M9 and sink about 13 % more than their 4:1 ratio,
-# so the tail is 2.25 times the bias.
+# The loads sit at a higher Vds than M9 and sink more than their 4:1 ratio, so the tail
+# is sized to their current rather than to the ratio.
 device pmos M8 1000 -600 {D nload G ibias S vdd B vdd} {w 5u l 1u}
 device nmos M9 1000 -400 {D nload G nload S vss B vss} {w 10u l 2u}
 
@@ -67,7 +67,5 @@ device nmos M24 800 400 {D rzdrv G rzrep S vss B vss} {w 0.6u l 0.5u}
 # cascode bias
 device pmos M27 1000 200 {D vcas G ibias S vdd B vdd} {w 10u l 1u ng 2}
 device nmos M28 1000 400 {D vcas G vcas S vss B vss} {w 0.15u l 0.6u} {narrow diode, keeps the drivers 50 mV out of triode}
-
-wires 1200 0 {tail 5f pctl 3f cmsrc 2f cmcas 2f nload 4f zp 3f zn 3f vrz 3f rzrep 2f rzdrv 2f dp 3f dn 3f vcas 3f}
 
 save

@@ -62,295 +62,262 @@ C {lab_pin.sym} -720 -550 0 0 {name=l30 lab=ampout}
 C {lab_pin.sym} -680 -520 0 1 {name=l31 lab=vr}
 C {lab_pin.sym} -680 -550 0 1 {name=l32 lab=vss}
 T {wide for low vgs, keeps m4 saturated} -660 -610 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} -700 -400 0 0 {name=R1 model=rppd w=0.5u l=299u b=0 m=1 body=vss spiceprefix=X}
-C {lab_pin.sym} -700 -430 0 1 {name=l33 lab=vr}
-C {lab_pin.sym} -700 -370 0 1 {name=l34 lab=vss}
-T {iref = vcmi/r near 2 uA, lsb near 0.57 mV} -660 -460 0 0 0.2 0.2 {}
-T {length sets iu} -660 -415 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} -1800 -60 0 0 {name=R1 model=rppd w=0.5u l=23u b=0 m=1 body=vss spiceprefix=X}
+C {lab_pin.sym} -1800 -90 0 1 {name=l33 lab=vr}
+C {lab_pin.sym} -1800 -30 0 1 {name=l34 lab=vr1}
+T {iref = vcmi/r near 2 uA, lsb near 0.57 mV} -1760 -120 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} -1720 -60 0 0 {name=R2 model=rppd w=0.5u l=23u b=0 m=1 body=vss spiceprefix=X}
+C {lab_pin.sym} -1720 -90 0 1 {name=l35 lab=vr1}
+C {lab_pin.sym} -1720 -30 0 1 {name=l36 lab=vr2}
+C {sg13g2_pr/rppd.sym} -1640 -60 0 0 {name=R3 model=rppd w=0.5u l=23u b=0 m=1 body=vss spiceprefix=X}
+C {lab_pin.sym} -1640 -90 0 1 {name=l37 lab=vr2}
+C {lab_pin.sym} -1640 -30 0 1 {name=l38 lab=vr3}
+C {sg13g2_pr/rppd.sym} -1560 -60 0 0 {name=R4 model=rppd w=0.5u l=23u b=0 m=1 body=vss spiceprefix=X}
+C {lab_pin.sym} -1560 -90 0 1 {name=l39 lab=vr3}
+C {lab_pin.sym} -1560 -30 0 1 {name=l40 lab=vr4}
+C {sg13g2_pr/rppd.sym} -1480 -60 0 0 {name=R5 model=rppd w=0.5u l=23u b=0 m=1 body=vss spiceprefix=X}
+C {lab_pin.sym} -1480 -90 0 1 {name=l41 lab=vr4}
+C {lab_pin.sym} -1480 -30 0 1 {name=l42 lab=vr5}
+C {sg13g2_pr/rppd.sym} -1400 -60 0 0 {name=R6 model=rppd w=0.5u l=23u b=0 m=1 body=vss spiceprefix=X}
+C {lab_pin.sym} -1400 -90 0 1 {name=l43 lab=vr5}
+C {lab_pin.sym} -1400 -30 0 1 {name=l44 lab=vr6}
+C {sg13g2_pr/rppd.sym} -1320 -60 0 0 {name=R7 model=rppd w=0.5u l=23u b=0 m=1 body=vss spiceprefix=X}
+C {lab_pin.sym} -1320 -90 0 1 {name=l45 lab=vr6}
+C {lab_pin.sym} -1320 -30 0 1 {name=l46 lab=vr7}
+C {sg13g2_pr/rppd.sym} -1240 -60 0 0 {name=R8 model=rppd w=0.5u l=23u b=0 m=1 body=vss spiceprefix=X}
+C {lab_pin.sym} -1240 -90 0 1 {name=l47 lab=vr7}
+C {lab_pin.sym} -1240 -30 0 1 {name=l48 lab=vr8}
+C {sg13g2_pr/rppd.sym} -1160 -60 0 0 {name=R9 model=rppd w=0.5u l=23u b=0 m=1 body=vss spiceprefix=X}
+C {lab_pin.sym} -1160 -90 0 1 {name=l49 lab=vr8}
+C {lab_pin.sym} -1160 -30 0 1 {name=l50 lab=vr9}
+C {sg13g2_pr/rppd.sym} -1080 -60 0 0 {name=R10 model=rppd w=0.5u l=23u b=0 m=1 body=vss spiceprefix=X}
+C {lab_pin.sym} -1080 -90 0 1 {name=l51 lab=vr9}
+C {lab_pin.sym} -1080 -30 0 1 {name=l52 lab=vr10}
+C {sg13g2_pr/rppd.sym} -1000 -60 0 0 {name=R11 model=rppd w=0.5u l=23u b=0 m=1 body=vss spiceprefix=X}
+C {lab_pin.sym} -1000 -90 0 1 {name=l53 lab=vr10}
+C {lab_pin.sym} -1000 -30 0 1 {name=l54 lab=vr11}
+C {sg13g2_pr/rppd.sym} -920 -60 0 0 {name=R12 model=rppd w=0.5u l=23u b=0 m=1 body=vss spiceprefix=X}
+C {lab_pin.sym} -920 -90 0 1 {name=l55 lab=vr11}
+C {lab_pin.sym} -920 -30 0 1 {name=l56 lab=vr12}
+C {sg13g2_pr/rppd.sym} -840 -60 0 0 {name=R13 model=rppd w=0.5u l=23u b=0 m=1 body=vss spiceprefix=X}
+C {lab_pin.sym} -840 -90 0 1 {name=l57 lab=vr12}
+C {lab_pin.sym} -840 -30 0 1 {name=l58 lab=vss}
+T {total length sets iu} -1760 -75 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} -300 -400 0 0 {name=C1 model=cap_cmim w=18u l=18u m=1 spiceprefix=X}
-C {lab_pin.sym} -300 -430 0 1 {name=l35 lab=ampout}
-C {lab_pin.sym} -300 -370 0 1 {name=l36 lab=vss}
+C {lab_pin.sym} -300 -430 0 1 {name=l59 lab=ampout}
+C {lab_pin.sym} -300 -370 0 1 {name=l60 lab=vss}
 T {0.5 pF dominant pole} -260 -460 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 100 -700 0 0 {name=M9 l=6u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 120 -670 0 1 {name=l37 lab=com0}
-C {lab_pin.sym} 80 -700 0 0 {name=l38 lab=vbp}
-C {lab_pin.sym} 120 -730 0 1 {name=l39 lab=vdd}
-C {lab_pin.sym} 120 -700 0 1 {name=l40 lab=vdd}
+C {lab_pin.sym} 120 -670 0 1 {name=l61 lab=com0}
+C {lab_pin.sym} 80 -700 0 0 {name=l62 lab=vbp}
+C {lab_pin.sym} 120 -730 0 1 {name=l63 lab=vdd}
+C {lab_pin.sym} 120 -700 0 1 {name=l64 lab=vdd}
 C {sg13g2_pr/sg13_lv_pmos.sym} 100 -550 0 0 {name=M10 l=0.5u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 120 -520 0 1 {name=l41 lab=ia}
-C {lab_pin.sym} 80 -550 0 0 {name=l42 lab=tb0}
-C {lab_pin.sym} 120 -580 0 1 {name=l43 lab=com0}
-C {lab_pin.sym} 120 -550 0 1 {name=l44 lab=vdd}
+C {lab_pin.sym} 120 -520 0 1 {name=l65 lab=ia}
+C {lab_pin.sym} 80 -550 0 0 {name=l66 lab=tb0}
+C {lab_pin.sym} 120 -580 0 1 {name=l67 lab=com0}
+C {lab_pin.sym} 120 -550 0 1 {name=l68 lab=vdd}
 C {sg13g2_pr/sg13_lv_pmos.sym} 220 -550 0 0 {name=M11 l=0.5u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 240 -520 0 1 {name=l45 lab=ib}
-C {lab_pin.sym} 200 -550 0 0 {name=l46 lab=td0}
-C {lab_pin.sym} 240 -580 0 1 {name=l47 lab=com0}
-C {lab_pin.sym} 240 -550 0 1 {name=l48 lab=vdd}
+C {lab_pin.sym} 240 -520 0 1 {name=l69 lab=ib}
+C {lab_pin.sym} 200 -550 0 0 {name=l70 lab=td0}
+C {lab_pin.sym} 240 -580 0 1 {name=l71 lab=com0}
+C {lab_pin.sym} 240 -550 0 1 {name=l72 lab=vdd}
 C {sg13g2_pr/sg13_lv_pmos.sym} 100 -350 0 0 {name=M12 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 120 -320 0 1 {name=l49 lab=tb0}
-C {lab_pin.sym} 80 -350 0 0 {name=l50 lab=t0}
-C {lab_pin.sym} 120 -380 0 1 {name=l51 lab=vdd}
-C {lab_pin.sym} 120 -350 0 1 {name=l52 lab=vdd}
+C {lab_pin.sym} 120 -320 0 1 {name=l73 lab=tb0}
+C {lab_pin.sym} 80 -350 0 0 {name=l74 lab=t0}
+C {lab_pin.sym} 120 -380 0 1 {name=l75 lab=vdd}
+C {lab_pin.sym} 120 -350 0 1 {name=l76 lab=vdd}
 C {sg13g2_pr/sg13_lv_nmos.sym} 100 -250 0 0 {name=M13 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 120 -280 0 1 {name=l53 lab=tb0}
-C {lab_pin.sym} 80 -250 0 0 {name=l54 lab=t0}
-C {lab_pin.sym} 120 -220 0 1 {name=l55 lab=vss}
-C {lab_pin.sym} 120 -250 0 1 {name=l56 lab=vss}
+C {lab_pin.sym} 120 -280 0 1 {name=l77 lab=tb0}
+C {lab_pin.sym} 80 -250 0 0 {name=l78 lab=t0}
+C {lab_pin.sym} 120 -220 0 1 {name=l79 lab=vss}
+C {lab_pin.sym} 120 -250 0 1 {name=l80 lab=vss}
 C {sg13g2_pr/sg13_lv_pmos.sym} 220 -350 0 0 {name=M14 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 240 -320 0 1 {name=l57 lab=td0}
-C {lab_pin.sym} 200 -350 0 0 {name=l58 lab=tb0}
-C {lab_pin.sym} 240 -380 0 1 {name=l59 lab=vdd}
-C {lab_pin.sym} 240 -350 0 1 {name=l60 lab=vdd}
+C {lab_pin.sym} 240 -320 0 1 {name=l81 lab=td0}
+C {lab_pin.sym} 200 -350 0 0 {name=l82 lab=tb0}
+C {lab_pin.sym} 240 -380 0 1 {name=l83 lab=vdd}
+C {lab_pin.sym} 240 -350 0 1 {name=l84 lab=vdd}
 C {sg13g2_pr/sg13_lv_nmos.sym} 220 -250 0 0 {name=M15 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 240 -280 0 1 {name=l61 lab=td0}
-C {lab_pin.sym} 200 -250 0 0 {name=l62 lab=tb0}
-C {lab_pin.sym} 240 -220 0 1 {name=l63 lab=vss}
-C {lab_pin.sym} 240 -250 0 1 {name=l64 lab=vss}
+C {lab_pin.sym} 240 -280 0 1 {name=l85 lab=td0}
+C {lab_pin.sym} 200 -250 0 0 {name=l86 lab=tb0}
+C {lab_pin.sym} 240 -220 0 1 {name=l87 lab=vss}
+C {lab_pin.sym} 240 -250 0 1 {name=l88 lab=vss}
 C {sg13g2_pr/sg13_lv_pmos.sym} 400 -700 0 0 {name=M16 l=6u w=2u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 420 -670 0 1 {name=l65 lab=com1}
-C {lab_pin.sym} 380 -700 0 0 {name=l66 lab=vbp}
-C {lab_pin.sym} 420 -730 0 1 {name=l67 lab=vdd}
-C {lab_pin.sym} 420 -700 0 1 {name=l68 lab=vdd}
+C {lab_pin.sym} 420 -670 0 1 {name=l89 lab=com1}
+C {lab_pin.sym} 380 -700 0 0 {name=l90 lab=vbp}
+C {lab_pin.sym} 420 -730 0 1 {name=l91 lab=vdd}
+C {lab_pin.sym} 420 -700 0 1 {name=l92 lab=vdd}
 C {sg13g2_pr/sg13_lv_pmos.sym} 400 -550 0 0 {name=M17 l=0.5u w=2u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 420 -520 0 1 {name=l69 lab=ia}
-C {lab_pin.sym} 380 -550 0 0 {name=l70 lab=tb1}
-C {lab_pin.sym} 420 -580 0 1 {name=l71 lab=com1}
-C {lab_pin.sym} 420 -550 0 1 {name=l72 lab=vdd}
+C {lab_pin.sym} 420 -520 0 1 {name=l93 lab=ia}
+C {lab_pin.sym} 380 -550 0 0 {name=l94 lab=tb1}
+C {lab_pin.sym} 420 -580 0 1 {name=l95 lab=com1}
+C {lab_pin.sym} 420 -550 0 1 {name=l96 lab=vdd}
 C {sg13g2_pr/sg13_lv_pmos.sym} 520 -550 0 0 {name=M18 l=0.5u w=2u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 540 -520 0 1 {name=l73 lab=ib}
-C {lab_pin.sym} 500 -550 0 0 {name=l74 lab=td1}
-C {lab_pin.sym} 540 -580 0 1 {name=l75 lab=com1}
-C {lab_pin.sym} 540 -550 0 1 {name=l76 lab=vdd}
+C {lab_pin.sym} 540 -520 0 1 {name=l97 lab=ib}
+C {lab_pin.sym} 500 -550 0 0 {name=l98 lab=td1}
+C {lab_pin.sym} 540 -580 0 1 {name=l99 lab=com1}
+C {lab_pin.sym} 540 -550 0 1 {name=l100 lab=vdd}
 C {sg13g2_pr/sg13_lv_pmos.sym} 400 -350 0 0 {name=M19 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 420 -320 0 1 {name=l77 lab=tb1}
-C {lab_pin.sym} 380 -350 0 0 {name=l78 lab=t1}
-C {lab_pin.sym} 420 -380 0 1 {name=l79 lab=vdd}
-C {lab_pin.sym} 420 -350 0 1 {name=l80 lab=vdd}
+C {lab_pin.sym} 420 -320 0 1 {name=l101 lab=tb1}
+C {lab_pin.sym} 380 -350 0 0 {name=l102 lab=t1}
+C {lab_pin.sym} 420 -380 0 1 {name=l103 lab=vdd}
+C {lab_pin.sym} 420 -350 0 1 {name=l104 lab=vdd}
 C {sg13g2_pr/sg13_lv_nmos.sym} 400 -250 0 0 {name=M20 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 420 -280 0 1 {name=l81 lab=tb1}
-C {lab_pin.sym} 380 -250 0 0 {name=l82 lab=t1}
-C {lab_pin.sym} 420 -220 0 1 {name=l83 lab=vss}
-C {lab_pin.sym} 420 -250 0 1 {name=l84 lab=vss}
+C {lab_pin.sym} 420 -280 0 1 {name=l105 lab=tb1}
+C {lab_pin.sym} 380 -250 0 0 {name=l106 lab=t1}
+C {lab_pin.sym} 420 -220 0 1 {name=l107 lab=vss}
+C {lab_pin.sym} 420 -250 0 1 {name=l108 lab=vss}
 C {sg13g2_pr/sg13_lv_pmos.sym} 520 -350 0 0 {name=M21 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 540 -320 0 1 {name=l85 lab=td1}
-C {lab_pin.sym} 500 -350 0 0 {name=l86 lab=tb1}
-C {lab_pin.sym} 540 -380 0 1 {name=l87 lab=vdd}
-C {lab_pin.sym} 540 -350 0 1 {name=l88 lab=vdd}
+C {lab_pin.sym} 540 -320 0 1 {name=l109 lab=td1}
+C {lab_pin.sym} 500 -350 0 0 {name=l110 lab=tb1}
+C {lab_pin.sym} 540 -380 0 1 {name=l111 lab=vdd}
+C {lab_pin.sym} 540 -350 0 1 {name=l112 lab=vdd}
 C {sg13g2_pr/sg13_lv_nmos.sym} 520 -250 0 0 {name=M22 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 540 -280 0 1 {name=l89 lab=td1}
-C {lab_pin.sym} 500 -250 0 0 {name=l90 lab=tb1}
-C {lab_pin.sym} 540 -220 0 1 {name=l91 lab=vss}
-C {lab_pin.sym} 540 -250 0 1 {name=l92 lab=vss}
+C {lab_pin.sym} 540 -280 0 1 {name=l113 lab=td1}
+C {lab_pin.sym} 500 -250 0 0 {name=l114 lab=tb1}
+C {lab_pin.sym} 540 -220 0 1 {name=l115 lab=vss}
+C {lab_pin.sym} 540 -250 0 1 {name=l116 lab=vss}
 C {sg13g2_pr/sg13_lv_pmos.sym} 700 -700 0 0 {name=M23 l=6u w=4u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 720 -670 0 1 {name=l93 lab=com2}
-C {lab_pin.sym} 680 -700 0 0 {name=l94 lab=vbp}
-C {lab_pin.sym} 720 -730 0 1 {name=l95 lab=vdd}
-C {lab_pin.sym} 720 -700 0 1 {name=l96 lab=vdd}
+C {lab_pin.sym} 720 -670 0 1 {name=l117 lab=com2}
+C {lab_pin.sym} 680 -700 0 0 {name=l118 lab=vbp}
+C {lab_pin.sym} 720 -730 0 1 {name=l119 lab=vdd}
+C {lab_pin.sym} 720 -700 0 1 {name=l120 lab=vdd}
 C {sg13g2_pr/sg13_lv_pmos.sym} 700 -550 0 0 {name=M24 l=0.5u w=4u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 720 -520 0 1 {name=l97 lab=ia}
-C {lab_pin.sym} 680 -550 0 0 {name=l98 lab=tb2}
-C {lab_pin.sym} 720 -580 0 1 {name=l99 lab=com2}
-C {lab_pin.sym} 720 -550 0 1 {name=l100 lab=vdd}
+C {lab_pin.sym} 720 -520 0 1 {name=l121 lab=ia}
+C {lab_pin.sym} 680 -550 0 0 {name=l122 lab=tb2}
+C {lab_pin.sym} 720 -580 0 1 {name=l123 lab=com2}
+C {lab_pin.sym} 720 -550 0 1 {name=l124 lab=vdd}
 C {sg13g2_pr/sg13_lv_pmos.sym} 820 -550 0 0 {name=M25 l=0.5u w=4u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 840 -520 0 1 {name=l101 lab=ib}
-C {lab_pin.sym} 800 -550 0 0 {name=l102 lab=td2}
-C {lab_pin.sym} 840 -580 0 1 {name=l103 lab=com2}
-C {lab_pin.sym} 840 -550 0 1 {name=l104 lab=vdd}
+C {lab_pin.sym} 840 -520 0 1 {name=l125 lab=ib}
+C {lab_pin.sym} 800 -550 0 0 {name=l126 lab=td2}
+C {lab_pin.sym} 840 -580 0 1 {name=l127 lab=com2}
+C {lab_pin.sym} 840 -550 0 1 {name=l128 lab=vdd}
 C {sg13g2_pr/sg13_lv_pmos.sym} 700 -350 0 0 {name=M26 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 720 -320 0 1 {name=l105 lab=tb2}
-C {lab_pin.sym} 680 -350 0 0 {name=l106 lab=t2}
-C {lab_pin.sym} 720 -380 0 1 {name=l107 lab=vdd}
-C {lab_pin.sym} 720 -350 0 1 {name=l108 lab=vdd}
+C {lab_pin.sym} 720 -320 0 1 {name=l129 lab=tb2}
+C {lab_pin.sym} 680 -350 0 0 {name=l130 lab=t2}
+C {lab_pin.sym} 720 -380 0 1 {name=l131 lab=vdd}
+C {lab_pin.sym} 720 -350 0 1 {name=l132 lab=vdd}
 C {sg13g2_pr/sg13_lv_nmos.sym} 700 -250 0 0 {name=M27 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 720 -280 0 1 {name=l109 lab=tb2}
-C {lab_pin.sym} 680 -250 0 0 {name=l110 lab=t2}
-C {lab_pin.sym} 720 -220 0 1 {name=l111 lab=vss}
-C {lab_pin.sym} 720 -250 0 1 {name=l112 lab=vss}
+C {lab_pin.sym} 720 -280 0 1 {name=l133 lab=tb2}
+C {lab_pin.sym} 680 -250 0 0 {name=l134 lab=t2}
+C {lab_pin.sym} 720 -220 0 1 {name=l135 lab=vss}
+C {lab_pin.sym} 720 -250 0 1 {name=l136 lab=vss}
 C {sg13g2_pr/sg13_lv_pmos.sym} 820 -350 0 0 {name=M28 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 840 -320 0 1 {name=l113 lab=td2}
-C {lab_pin.sym} 800 -350 0 0 {name=l114 lab=tb2}
-C {lab_pin.sym} 840 -380 0 1 {name=l115 lab=vdd}
-C {lab_pin.sym} 840 -350 0 1 {name=l116 lab=vdd}
+C {lab_pin.sym} 840 -320 0 1 {name=l137 lab=td2}
+C {lab_pin.sym} 800 -350 0 0 {name=l138 lab=tb2}
+C {lab_pin.sym} 840 -380 0 1 {name=l139 lab=vdd}
+C {lab_pin.sym} 840 -350 0 1 {name=l140 lab=vdd}
 C {sg13g2_pr/sg13_lv_nmos.sym} 820 -250 0 0 {name=M29 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 840 -280 0 1 {name=l117 lab=td2}
-C {lab_pin.sym} 800 -250 0 0 {name=l118 lab=tb2}
-C {lab_pin.sym} 840 -220 0 1 {name=l119 lab=vss}
-C {lab_pin.sym} 840 -250 0 1 {name=l120 lab=vss}
+C {lab_pin.sym} 840 -280 0 1 {name=l141 lab=td2}
+C {lab_pin.sym} 800 -250 0 0 {name=l142 lab=tb2}
+C {lab_pin.sym} 840 -220 0 1 {name=l143 lab=vss}
+C {lab_pin.sym} 840 -250 0 1 {name=l144 lab=vss}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1000 -700 0 0 {name=M30 l=6u w=8u ng=8 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 1020 -670 0 1 {name=l121 lab=com3}
-C {lab_pin.sym} 980 -700 0 0 {name=l122 lab=vbp}
-C {lab_pin.sym} 1020 -730 0 1 {name=l123 lab=vdd}
-C {lab_pin.sym} 1020 -700 0 1 {name=l124 lab=vdd}
+C {lab_pin.sym} 1020 -670 0 1 {name=l145 lab=com3}
+C {lab_pin.sym} 980 -700 0 0 {name=l146 lab=vbp}
+C {lab_pin.sym} 1020 -730 0 1 {name=l147 lab=vdd}
+C {lab_pin.sym} 1020 -700 0 1 {name=l148 lab=vdd}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1000 -550 0 0 {name=M31 l=0.5u w=8u ng=8 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 1020 -520 0 1 {name=l125 lab=ia}
-C {lab_pin.sym} 980 -550 0 0 {name=l126 lab=tb3}
-C {lab_pin.sym} 1020 -580 0 1 {name=l127 lab=com3}
-C {lab_pin.sym} 1020 -550 0 1 {name=l128 lab=vdd}
+C {lab_pin.sym} 1020 -520 0 1 {name=l149 lab=ia}
+C {lab_pin.sym} 980 -550 0 0 {name=l150 lab=tb3}
+C {lab_pin.sym} 1020 -580 0 1 {name=l151 lab=com3}
+C {lab_pin.sym} 1020 -550 0 1 {name=l152 lab=vdd}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1120 -550 0 0 {name=M32 l=0.5u w=8u ng=8 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 1140 -520 0 1 {name=l129 lab=ib}
-C {lab_pin.sym} 1100 -550 0 0 {name=l130 lab=td3}
-C {lab_pin.sym} 1140 -580 0 1 {name=l131 lab=com3}
-C {lab_pin.sym} 1140 -550 0 1 {name=l132 lab=vdd}
+C {lab_pin.sym} 1140 -520 0 1 {name=l153 lab=ib}
+C {lab_pin.sym} 1100 -550 0 0 {name=l154 lab=td3}
+C {lab_pin.sym} 1140 -580 0 1 {name=l155 lab=com3}
+C {lab_pin.sym} 1140 -550 0 1 {name=l156 lab=vdd}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1000 -350 0 0 {name=M33 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 1020 -320 0 1 {name=l133 lab=tb3}
-C {lab_pin.sym} 980 -350 0 0 {name=l134 lab=t3}
-C {lab_pin.sym} 1020 -380 0 1 {name=l135 lab=vdd}
-C {lab_pin.sym} 1020 -350 0 1 {name=l136 lab=vdd}
+C {lab_pin.sym} 1020 -320 0 1 {name=l157 lab=tb3}
+C {lab_pin.sym} 980 -350 0 0 {name=l158 lab=t3}
+C {lab_pin.sym} 1020 -380 0 1 {name=l159 lab=vdd}
+C {lab_pin.sym} 1020 -350 0 1 {name=l160 lab=vdd}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1000 -250 0 0 {name=M34 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1020 -280 0 1 {name=l137 lab=tb3}
-C {lab_pin.sym} 980 -250 0 0 {name=l138 lab=t3}
-C {lab_pin.sym} 1020 -220 0 1 {name=l139 lab=vss}
-C {lab_pin.sym} 1020 -250 0 1 {name=l140 lab=vss}
+C {lab_pin.sym} 1020 -280 0 1 {name=l161 lab=tb3}
+C {lab_pin.sym} 980 -250 0 0 {name=l162 lab=t3}
+C {lab_pin.sym} 1020 -220 0 1 {name=l163 lab=vss}
+C {lab_pin.sym} 1020 -250 0 1 {name=l164 lab=vss}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1120 -350 0 0 {name=M35 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 1140 -320 0 1 {name=l141 lab=td3}
-C {lab_pin.sym} 1100 -350 0 0 {name=l142 lab=tb3}
-C {lab_pin.sym} 1140 -380 0 1 {name=l143 lab=vdd}
-C {lab_pin.sym} 1140 -350 0 1 {name=l144 lab=vdd}
+C {lab_pin.sym} 1140 -320 0 1 {name=l165 lab=td3}
+C {lab_pin.sym} 1100 -350 0 0 {name=l166 lab=tb3}
+C {lab_pin.sym} 1140 -380 0 1 {name=l167 lab=vdd}
+C {lab_pin.sym} 1140 -350 0 1 {name=l168 lab=vdd}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1120 -250 0 0 {name=M36 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1140 -280 0 1 {name=l145 lab=td3}
-C {lab_pin.sym} 1100 -250 0 0 {name=l146 lab=tb3}
-C {lab_pin.sym} 1140 -220 0 1 {name=l147 lab=vss}
-C {lab_pin.sym} 1140 -250 0 1 {name=l148 lab=vss}
+C {lab_pin.sym} 1140 -280 0 1 {name=l169 lab=td3}
+C {lab_pin.sym} 1100 -250 0 0 {name=l170 lab=tb3}
+C {lab_pin.sym} 1140 -220 0 1 {name=l171 lab=vss}
+C {lab_pin.sym} 1140 -250 0 1 {name=l172 lab=vss}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1300 -700 0 0 {name=M37 l=6u w=16u ng=16 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 1320 -670 0 1 {name=l149 lab=com4}
-C {lab_pin.sym} 1280 -700 0 0 {name=l150 lab=vbp}
-C {lab_pin.sym} 1320 -730 0 1 {name=l151 lab=vdd}
-C {lab_pin.sym} 1320 -700 0 1 {name=l152 lab=vdd}
+C {lab_pin.sym} 1320 -670 0 1 {name=l173 lab=com4}
+C {lab_pin.sym} 1280 -700 0 0 {name=l174 lab=vbp}
+C {lab_pin.sym} 1320 -730 0 1 {name=l175 lab=vdd}
+C {lab_pin.sym} 1320 -700 0 1 {name=l176 lab=vdd}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1300 -550 0 0 {name=M38 l=0.5u w=16u ng=16 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 1320 -520 0 1 {name=l153 lab=ia}
-C {lab_pin.sym} 1280 -550 0 0 {name=l154 lab=tb4}
-C {lab_pin.sym} 1320 -580 0 1 {name=l155 lab=com4}
-C {lab_pin.sym} 1320 -550 0 1 {name=l156 lab=vdd}
+C {lab_pin.sym} 1320 -520 0 1 {name=l177 lab=ia}
+C {lab_pin.sym} 1280 -550 0 0 {name=l178 lab=tb4}
+C {lab_pin.sym} 1320 -580 0 1 {name=l179 lab=com4}
+C {lab_pin.sym} 1320 -550 0 1 {name=l180 lab=vdd}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1420 -550 0 0 {name=M39 l=0.5u w=16u ng=16 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 1440 -520 0 1 {name=l157 lab=ib}
-C {lab_pin.sym} 1400 -550 0 0 {name=l158 lab=td4}
-C {lab_pin.sym} 1440 -580 0 1 {name=l159 lab=com4}
-C {lab_pin.sym} 1440 -550 0 1 {name=l160 lab=vdd}
+C {lab_pin.sym} 1440 -520 0 1 {name=l181 lab=ib}
+C {lab_pin.sym} 1400 -550 0 0 {name=l182 lab=td4}
+C {lab_pin.sym} 1440 -580 0 1 {name=l183 lab=com4}
+C {lab_pin.sym} 1440 -550 0 1 {name=l184 lab=vdd}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1300 -350 0 0 {name=M40 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 1320 -320 0 1 {name=l161 lab=tb4}
-C {lab_pin.sym} 1280 -350 0 0 {name=l162 lab=t4}
-C {lab_pin.sym} 1320 -380 0 1 {name=l163 lab=vdd}
-C {lab_pin.sym} 1320 -350 0 1 {name=l164 lab=vdd}
+C {lab_pin.sym} 1320 -320 0 1 {name=l185 lab=tb4}
+C {lab_pin.sym} 1280 -350 0 0 {name=l186 lab=t4}
+C {lab_pin.sym} 1320 -380 0 1 {name=l187 lab=vdd}
+C {lab_pin.sym} 1320 -350 0 1 {name=l188 lab=vdd}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1300 -250 0 0 {name=M41 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1320 -280 0 1 {name=l165 lab=tb4}
-C {lab_pin.sym} 1280 -250 0 0 {name=l166 lab=t4}
-C {lab_pin.sym} 1320 -220 0 1 {name=l167 lab=vss}
-C {lab_pin.sym} 1320 -250 0 1 {name=l168 lab=vss}
+C {lab_pin.sym} 1320 -280 0 1 {name=l189 lab=tb4}
+C {lab_pin.sym} 1280 -250 0 0 {name=l190 lab=t4}
+C {lab_pin.sym} 1320 -220 0 1 {name=l191 lab=vss}
+C {lab_pin.sym} 1320 -250 0 1 {name=l192 lab=vss}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1420 -350 0 0 {name=M42 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 1440 -320 0 1 {name=l169 lab=td4}
-C {lab_pin.sym} 1400 -350 0 0 {name=l170 lab=tb4}
-C {lab_pin.sym} 1440 -380 0 1 {name=l171 lab=vdd}
-C {lab_pin.sym} 1440 -350 0 1 {name=l172 lab=vdd}
+C {lab_pin.sym} 1440 -320 0 1 {name=l193 lab=td4}
+C {lab_pin.sym} 1400 -350 0 0 {name=l194 lab=tb4}
+C {lab_pin.sym} 1440 -380 0 1 {name=l195 lab=vdd}
+C {lab_pin.sym} 1440 -350 0 1 {name=l196 lab=vdd}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1420 -250 0 0 {name=M43 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1440 -280 0 1 {name=l173 lab=td4}
-C {lab_pin.sym} 1400 -250 0 0 {name=l174 lab=tb4}
-C {lab_pin.sym} 1440 -220 0 1 {name=l175 lab=vss}
-C {lab_pin.sym} 1440 -250 0 1 {name=l176 lab=vss}
+C {lab_pin.sym} 1440 -280 0 1 {name=l197 lab=td4}
+C {lab_pin.sym} 1400 -250 0 0 {name=l198 lab=tb4}
+C {lab_pin.sym} 1440 -220 0 1 {name=l199 lab=vss}
+C {lab_pin.sym} 1440 -250 0 1 {name=l200 lab=vss}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1600 -700 0 0 {name=M44 l=6u w=32u ng=32 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 1620 -670 0 1 {name=l177 lab=com5}
-C {lab_pin.sym} 1580 -700 0 0 {name=l178 lab=vbp}
-C {lab_pin.sym} 1620 -730 0 1 {name=l179 lab=vdd}
-C {lab_pin.sym} 1620 -700 0 1 {name=l180 lab=vdd}
+C {lab_pin.sym} 1620 -670 0 1 {name=l201 lab=com5}
+C {lab_pin.sym} 1580 -700 0 0 {name=l202 lab=vbp}
+C {lab_pin.sym} 1620 -730 0 1 {name=l203 lab=vdd}
+C {lab_pin.sym} 1620 -700 0 1 {name=l204 lab=vdd}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1600 -550 0 0 {name=M45 l=0.5u w=32u ng=32 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 1620 -520 0 1 {name=l181 lab=ia}
-C {lab_pin.sym} 1580 -550 0 0 {name=l182 lab=tb5}
-C {lab_pin.sym} 1620 -580 0 1 {name=l183 lab=com5}
-C {lab_pin.sym} 1620 -550 0 1 {name=l184 lab=vdd}
+C {lab_pin.sym} 1620 -520 0 1 {name=l205 lab=ia}
+C {lab_pin.sym} 1580 -550 0 0 {name=l206 lab=tb5}
+C {lab_pin.sym} 1620 -580 0 1 {name=l207 lab=com5}
+C {lab_pin.sym} 1620 -550 0 1 {name=l208 lab=vdd}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1720 -550 0 0 {name=M46 l=0.5u w=32u ng=32 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 1740 -520 0 1 {name=l185 lab=ib}
-C {lab_pin.sym} 1700 -550 0 0 {name=l186 lab=td5}
-C {lab_pin.sym} 1740 -580 0 1 {name=l187 lab=com5}
-C {lab_pin.sym} 1740 -550 0 1 {name=l188 lab=vdd}
+C {lab_pin.sym} 1740 -520 0 1 {name=l209 lab=ib}
+C {lab_pin.sym} 1700 -550 0 0 {name=l210 lab=td5}
+C {lab_pin.sym} 1740 -580 0 1 {name=l211 lab=com5}
+C {lab_pin.sym} 1740 -550 0 1 {name=l212 lab=vdd}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1600 -350 0 0 {name=M47 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 1620 -320 0 1 {name=l189 lab=tb5}
-C {lab_pin.sym} 1580 -350 0 0 {name=l190 lab=t5}
-C {lab_pin.sym} 1620 -380 0 1 {name=l191 lab=vdd}
-C {lab_pin.sym} 1620 -350 0 1 {name=l192 lab=vdd}
+C {lab_pin.sym} 1620 -320 0 1 {name=l213 lab=tb5}
+C {lab_pin.sym} 1580 -350 0 0 {name=l214 lab=t5}
+C {lab_pin.sym} 1620 -380 0 1 {name=l215 lab=vdd}
+C {lab_pin.sym} 1620 -350 0 1 {name=l216 lab=vdd}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1600 -250 0 0 {name=M48 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1620 -280 0 1 {name=l193 lab=tb5}
-C {lab_pin.sym} 1580 -250 0 0 {name=l194 lab=t5}
-C {lab_pin.sym} 1620 -220 0 1 {name=l195 lab=vss}
-C {lab_pin.sym} 1620 -250 0 1 {name=l196 lab=vss}
+C {lab_pin.sym} 1620 -280 0 1 {name=l217 lab=tb5}
+C {lab_pin.sym} 1580 -250 0 0 {name=l218 lab=t5}
+C {lab_pin.sym} 1620 -220 0 1 {name=l219 lab=vss}
+C {lab_pin.sym} 1620 -250 0 1 {name=l220 lab=vss}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1720 -350 0 0 {name=M49 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 1740 -320 0 1 {name=l197 lab=td5}
-C {lab_pin.sym} 1700 -350 0 0 {name=l198 lab=tb5}
-C {lab_pin.sym} 1740 -380 0 1 {name=l199 lab=vdd}
-C {lab_pin.sym} 1740 -350 0 1 {name=l200 lab=vdd}
+C {lab_pin.sym} 1740 -320 0 1 {name=l221 lab=td5}
+C {lab_pin.sym} 1700 -350 0 0 {name=l222 lab=tb5}
+C {lab_pin.sym} 1740 -380 0 1 {name=l223 lab=vdd}
+C {lab_pin.sym} 1740 -350 0 1 {name=l224 lab=vdd}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1720 -250 0 0 {name=M50 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1740 -280 0 1 {name=l201 lab=td5}
-C {lab_pin.sym} 1700 -250 0 0 {name=l202 lab=tb5}
-C {lab_pin.sym} 1740 -220 0 1 {name=l203 lab=vss}
-C {lab_pin.sym} 1740 -250 0 1 {name=l204 lab=vss}
+C {lab_pin.sym} 1740 -280 0 1 {name=l225 lab=td5}
+C {lab_pin.sym} 1700 -250 0 0 {name=l226 lab=tb5}
+C {lab_pin.sym} 1740 -220 0 1 {name=l227 lab=vss}
+C {lab_pin.sym} 1740 -250 0 1 {name=l228 lab=vss}
 T {unit 1u/6u a finger, long l for matching} 140 -760 0 0 0.2 0.2 {}
 T {one finger a unit, same com voltage in every bit} 140 -610 0 0 0.2 0.2 {}
 T {minimum inverters} 140 -190 0 0 0.2 0.2 {}
-C {capa.sym} -1500 -950 0 0 {name=cw1 value=2f}
-C {lab_pin.sym} -1500 -980 0 1 {name=l205 lab=tail}
-C {lab_pin.sym} -1500 -920 0 1 {name=l206 lab=vss}
-C {capa.sym} -1380 -950 0 0 {name=cw2 value=2f}
-C {lab_pin.sym} -1380 -980 0 1 {name=l207 lab=nd}
-C {lab_pin.sym} -1380 -920 0 1 {name=l208 lab=vss}
-C {capa.sym} -1260 -950 0 0 {name=cw3 value=2f}
-C {lab_pin.sym} -1260 -980 0 1 {name=l209 lab=ampout}
-C {lab_pin.sym} -1260 -920 0 1 {name=l210 lab=vss}
-C {capa.sym} -1140 -950 0 0 {name=cw4 value=2f}
-C {lab_pin.sym} -1140 -980 0 1 {name=l211 lab=vr}
-C {lab_pin.sym} -1140 -920 0 1 {name=l212 lab=vss}
-C {capa.sym} -1020 -950 0 0 {name=cw5 value=5f}
-C {lab_pin.sym} -1020 -980 0 1 {name=l213 lab=vbp}
-C {lab_pin.sym} -1020 -920 0 1 {name=l214 lab=vss}
-C {capa.sym} -900 -950 0 0 {name=cw6 value=2f}
-C {lab_pin.sym} -900 -980 0 1 {name=l215 lab=com0}
-C {lab_pin.sym} -900 -920 0 1 {name=l216 lab=vss}
-C {capa.sym} -780 -950 0 0 {name=cw7 value=2f}
-C {lab_pin.sym} -780 -980 0 1 {name=l217 lab=com1}
-C {lab_pin.sym} -780 -920 0 1 {name=l218 lab=vss}
-C {capa.sym} -660 -950 0 0 {name=cw8 value=2f}
-C {lab_pin.sym} -660 -980 0 1 {name=l219 lab=com2}
-C {lab_pin.sym} -660 -920 0 1 {name=l220 lab=vss}
-C {capa.sym} -540 -950 0 0 {name=cw9 value=2f}
-C {lab_pin.sym} -540 -980 0 1 {name=l221 lab=com3}
-C {lab_pin.sym} -540 -920 0 1 {name=l222 lab=vss}
-C {capa.sym} -420 -950 0 0 {name=cw10 value=2f}
-C {lab_pin.sym} -420 -980 0 1 {name=l223 lab=com4}
-C {lab_pin.sym} -420 -920 0 1 {name=l224 lab=vss}
-C {capa.sym} -300 -950 0 0 {name=cw11 value=2f}
-C {lab_pin.sym} -300 -980 0 1 {name=l225 lab=com5}
-C {lab_pin.sym} -300 -920 0 1 {name=l226 lab=vss}
-C {capa.sym} -180 -950 0 0 {name=cw12 value=2f}
-C {lab_pin.sym} -180 -980 0 1 {name=l227 lab=tb0}
-C {lab_pin.sym} -180 -920 0 1 {name=l228 lab=vss}
-C {capa.sym} -60 -950 0 0 {name=cw13 value=2f}
-C {lab_pin.sym} -60 -980 0 1 {name=l229 lab=tb1}
-C {lab_pin.sym} -60 -920 0 1 {name=l230 lab=vss}
-C {capa.sym} 60 -950 0 0 {name=cw14 value=2f}
-C {lab_pin.sym} 60 -980 0 1 {name=l231 lab=tb2}
-C {lab_pin.sym} 60 -920 0 1 {name=l232 lab=vss}
-C {capa.sym} 180 -950 0 0 {name=cw15 value=2f}
-C {lab_pin.sym} 180 -980 0 1 {name=l233 lab=tb3}
-C {lab_pin.sym} 180 -920 0 1 {name=l234 lab=vss}
-C {capa.sym} 300 -950 0 0 {name=cw16 value=2f}
-C {lab_pin.sym} 300 -980 0 1 {name=l235 lab=tb4}
-C {lab_pin.sym} 300 -920 0 1 {name=l236 lab=vss}
-C {capa.sym} 420 -950 0 0 {name=cw17 value=2f}
-C {lab_pin.sym} 420 -980 0 1 {name=l237 lab=tb5}
-C {lab_pin.sym} 420 -920 0 1 {name=l238 lab=vss}
-C {capa.sym} 540 -950 0 0 {name=cw18 value=2f}
-C {lab_pin.sym} 540 -980 0 1 {name=l239 lab=td0}
-C {lab_pin.sym} 540 -920 0 1 {name=l240 lab=vss}
-C {capa.sym} 660 -950 0 0 {name=cw19 value=2f}
-C {lab_pin.sym} 660 -980 0 1 {name=l241 lab=td1}
-C {lab_pin.sym} 660 -920 0 1 {name=l242 lab=vss}
-C {capa.sym} 780 -950 0 0 {name=cw20 value=2f}
-C {lab_pin.sym} 780 -980 0 1 {name=l243 lab=td2}
-C {lab_pin.sym} 780 -920 0 1 {name=l244 lab=vss}
-C {capa.sym} 900 -950 0 0 {name=cw21 value=2f}
-C {lab_pin.sym} 900 -980 0 1 {name=l245 lab=td3}
-C {lab_pin.sym} 900 -920 0 1 {name=l246 lab=vss}
-C {capa.sym} 1020 -950 0 0 {name=cw22 value=2f}
-C {lab_pin.sym} 1020 -980 0 1 {name=l247 lab=td4}
-C {lab_pin.sym} 1020 -920 0 1 {name=l248 lab=vss}
-C {capa.sym} 1140 -950 0 0 {name=cw23 value=2f}
-C {lab_pin.sym} 1140 -980 0 1 {name=l249 lab=td5}
-C {lab_pin.sym} 1140 -920 0 1 {name=l250 lab=vss}
 T {typed out by cells/trim_dac.tcl, edit that file} -1900 -880 0 0 0.2 0.2 {}

@@ -15,8 +15,14 @@ device nmos M5 -1500 -400 {D nd G nd S vss B vss} {w 1u l 8u} {long l for gain a
 device nmos M6 -1100 -400 {D ampout G nd S vss B vss} {w 1u l 8u}
 device pmos M8 -700 -700 {D vbp G vbp S vdd B vdd} {w 32u l 6u ng 32} {32 unit fingers, iu = iref/32}
 device nmos M7 -700 -550 {D vbp G ampout S vr B vss} {w 20u l 1u ng 4} {wide for low vgs, keeps m4 saturated}
-device res R1 -700 -400 {P vr M vss} {w 0.5u l 299u} {iref = vcmi/r near 2 uA, lsb near 0.57 mV}
-text -660 -415 {length sets iu}
+# 299u drawn as 13 legs of 23u, each with its own heads
+for {set k 1} {$k <= 13} {incr k} {
+    set top [expr {$k == 1 ? "vr" : "vr[expr {$k - 1}]"}]
+    set bottom [expr {$k == 13 ? "vss" : "vr$k"}]
+    set comment [expr {$k == 1 ? "iref = vcmi/r near 2 uA, lsb near 0.57 mV" : ""}]
+    device res R$k [expr {-1800 + 80 * ($k - 1)}] -60 [list P $top M $bottom] {w 0.5u l 23u} $comment
+}
+text -1760 -75 {total length sets iu}
 device cap C1 -300 -400 {c0 ampout c1 vss} {w 18u l 18u} {0.5 pF dominant pole}
 
 # binary-weighted units
@@ -36,12 +42,5 @@ for {set i 0} {$i < 6} {incr i} {
 text 140 -760 {unit 1u/6u a finger, long l for matching}
 text 140 -610 {one finger a unit, same com voltage in every bit}
 text 140 -190 {minimum inverters}
-
-wires -1500 -950 {
-    tail 2f nd 2f ampout 2f vr 2f vbp 5f
-    com0 2f com1 2f com2 2f com3 2f com4 2f com5 2f
-    tb0 2f tb1 2f tb2 2f tb3 2f tb4 2f tb5 2f
-    td0 2f td1 2f td2 2f td3 2f td4 2f td5 2f
-}
 
 save

@@ -135,7 +135,9 @@ The fixes and figures in this table come from schematic runs of the named benche
      - At +0.2 V x1 already spanned -0.19 to +0.41 V against about 0.53 V of output range, and the -6 dBFS sine peaks higher.
      - medium
      - Swing benches at +0.4 V and -0.4 V print the density and the peaks of x1 and x2 against the range that keeps the output devices saturated.
+       The loop is rescaled (a1 = 1/6 with Ci1 at twenty-four units, a2 = 3/4 with Cs2 at three units), and two 0.3 pF units load each output of the first op-amp, which holds the dip of the outputs at the start of phase 2.
      - Project rows swing_density_positive and swing_density_negative (0.75 and 0.25, plus or minus 0.02) and the four swing margins (80 mV on x1, 150 mV on x2), at slow_cold in CI.
+       The crossings run showed that the range is smallest at fast_hot, where the drivers and cascodes need 406 mV against 207 mV at slow_cold, and there x1 keeps 1.6 and -24.7 mV and x2 72.5 and 29.1 mV, which stands open.
    * - 19
      - Tightening the whole record costs 1.8 to 3.3 times the CPU, and a CI that runs every whole-modulator record at every corner would pass 30 minutes on 8 cores.
      - high
@@ -150,8 +152,8 @@ The fixes and figures in this table come from schematic runs of the named benche
    * - 21
      - The planted fault patches cells/ota.tcl, which no longer reaches the benches once ota is drawn and extracted.
      - high
-     - Open until ota is drawn: the fault must then patch what the extraction reads, or aim at a cell that stays schematic.
-     - The planted fault is caught on the schematic (opamp_dc_gain falls to 46 dB at tt).
+     - The fault now aims at the bias cell, which stays schematic: its output for the first op-amp is drawn as one unit device instead of five.
+     - The fault check of `signoff run`, through unity_gain_frequency (4.8 MHz at tt against 10 MHz in a ota1_loop run of the patched tree).
    * - 22
      - The noise and distortion budget added to exactly 80 dB at fast_hot, and nothing measured the op-amp's noise.
      - high

@@ -171,3 +171,75 @@ Nulling ratio off its design value
 Device reads in the loop benches
    The loop benches read the load headroom from the op-amp's own devices (@n.xota.xm14...), which an extracted netlist renumbers, so every figure of those runs would be lost once the op-amp is drawn.
    Fix: the benches read bench-side copies of the loads, the drivers and the nulling device, driven to the voltages of the labelled nets of the cell.
+
+Non-overlap gap short at fast_cold
+   The clockgen bench read a gap of 2.68 ns between the phases at fast_cold (ff, 1.32 V, -40 C), a crossing outside the locked corners, against 3 ns.
+   The 5u MIM of each non-overlap delay sets only part of the gap, and at that corner the inverters around it are fastest.
+   Fix: an 8u MIM in each non-overlap delay, which gives 3.57 ns at fast_cold and 7.99 ns at slow_cold, with phases still 241.9 ns wide at slow_cold.
+
+Bias start-up read 10 us on a steady supply
+   The bias bench read 10.0 us at tt, fast_cold and slow_hot for the instance started on a steady supply, because its output read 8.84 uA until the end of the other instance's supply ramp at 10 us and 9.77 uA after it.
+   The node voltages were the same before and after, and the operating point gives 9.77 uA.
+   The trapezoidal rule had left a charge current in the output diodes after the start-up kick that never decayed, and the breakpoint at 10 us reset the integration.
+   Fix: the bench integrates with Gear, as the whole-modulator benches do, and reads 0.14, 0.15 and 0.14 us at tt, slow_cold and fast_hot.
+
+CMFB hold capacitor left floating
+   The first drawn cmfb failed LVS (signoff extract on the cmfb cell): the layout held 16 nets against 15, with one cap_cmim bottom plate missing from vss.
+   The bottom plate of C5 had no connection, because the plate row and the switch row share no metal below TopMetal1.
+   Fix: two Metal4 straps, one on each side of the axis, from the C5 plate margin to the vss rail of the switch row.
+
+CMFB control node coupled unequally to the outputs
+   The extracted cmfb (pex of the drawn cell) gave 3.21 fF from cmctl to outn against 1.31 fF to outp, a difference of 2.4 % of the 80 fF sense capacitors.
+   The cmctl and outn port lines ran side by side for 20 um in one gap between the lower capacitors.
+   Fix: cmctl leaves the C5 via stack on the axis, under C5, whose bottom plate screens it, and outp and outn each take one gap.
+   The extraction now gives 1.329 and 1.327 fF.
+
+Clock pins shorted in the ota1 wiring
+   A build of ota1 on stand-in leaf cells failed DRC with M1.b and M4.b beside the cmfb clock pins.
+   Every pin was carried onto Metal4 through a via stack, and the stacks of clock lines 0.6 um apart overlapped.
+   Fix: a pin leaves on its own metal at its own width, and only pins on Metal3, Metal5 or above change to Metal4.
+
+Op-amp diodes open in the first layout
+   The first drawn ota failed LVS (signoff extract on the ota cell) with 32 nets in the layout against 25, and ibias, trimcm, cmref, nload, pctl, cmcas and vrz each split in two.
+   The gate pad of every diode-connected device sat 0.23 um short of its drain strap, so no diode was closed.
+   Fix: a Metal2 link from each diode's gate pad to its drain strap (M1, M4, M7, M9, M23, M29, M31).
+
+Narrow cascode bias diode from the generator
+   The 0.15u/0.6u diode M28, drawn by the kit's generator with its gate contact, failed Magic's DRC with M1.b and M1.d.
+   At that width the generator draws a dogbone whose gate contact Metal1 lies 0.12 um from the source and drain Metal1, and each source and drain pad holds 0.063 um2.
+   Fix: the device is generated without gate contacts, its poly is extended 0.75 um above the channel to a contact of its own, and the source and drain pads are grown to 0.137 um2.
+
+Trim DAC devices lost in the first drawn cell
+   The first drawn trim_dac failed LVS (signoff extract on the trim_dac cell) with 12 NMOS against 15 and 26 PMOS sizes against 35, and the whole ia switch row missing.
+   The layout script gave every generated device the same instance name, and Magic's gencell regenerates an existing instance of that name, so each new size replaced the one generated before it.
+   Fix: each generated size gets its own instance name, and copies of a size are placed from its generated cell.
+   The next extraction left the C1 top plate apart from ampout, because the Metal3 of the plate's via stack did not reach the ampout bus. Metal3 now joins them, and LVS matches.
+
+Trim DAC first DRC run
+   The first DRC run of trim_dac (signoff run of a configuration with trim_dac alone, drc lvs pex) failed six rules.
+   EXTB.b failed 12 times because the EXTBlock added over each leg of R1 lay 0.12 um from that of the next leg.
+   pSD.l failed 10 times on pSD holes where the dummy column stood 7.0 um from the last unit column.
+   Gat.d, pSD.e and Cnt.g1 failed on the n-well tie of the inverter row, which lay 0.05 um from the PMOS gate poly.
+   TM1.b failed once on the TopMetal1 feed to the C1 top plate, which ran 1.2 um from the plate.
+   Fix: the marks script joins marks closer than 0.31 um, as Magic joins its own EXTBlock and pSD, the column pitch is at least 7.5 um, the tie sits 0.35 um higher, and C1 moved 1 um away from the feed.
+   The next run gave no DRC error and a clean LVS.
+
+Trim unit current lower on the drawn resistor
+   R1 is drawn as 13 legs of 23 um in series, because a single 299 um leg does not fit the cell. With the schematic's single 299u resistor the trim_dac bench read iu = 61.855 nA at tt, and on the extracted cell 61.181 nA (1.1 % lower), since each leg adds its own two heads.
+   Fix: the schematic holds the same 13 legs of 23u, and the trim_dac bench at tt reads 61.181 nA on both.
+
+First integrator swing margin short
+   The swing benches at slow_cold left x1 70.2 mV (+0.4 V) and 61.9 mV (-0.4 V) from the limits where the output devices leave saturation, against 80 mV.
+   Rescaling the loop alone (a1 from 1/4 to 1/6 with Ci1 at twenty-four units, a2 from 1/2 to 3/4 with Cs2 at three units, which leaves x2 and the noise transfer as they were) gave 55.5 and 71.3 mV.
+   The worst point was then no longer the signal but a dip of 0.3 V on one output in the first 15 ns of phase 2.
+   The bottom plates step by 0.6 V faster than the op-amp can answer, the summing node follows through Cs1 (to -33 mV), and with only the CMFB capacitors on the output, the output follows the summing node through Ci1.
+   The pull-up of a class-A output is its fixed PMOS current, so the falling side takes 30 ns to recover.
+   Fix: the rescaled loop and two 0.3 pF units from each output of the first op-amp to ground, which give 139.8 and 156.4 mV at slow_cold and keep the summing nodes above ground.
+   ota1_loop keeps 72.9 deg of phase margin and 53.4 deg of common-mode phase margin at worst.
+
+Extracted record too slow
+   With Magic's extraction of the drawn cells, a 256-clock modulator record at tt was still running after 30 CPU minutes (13 to 14 minutes on the schematic), and was stopped.
+   Magic writes every finger of a drawn array as a device of its own, so the first op-amp held 776 devices against 185 in its schematic, 100 of them shorted dummies, and the OSDI device loads take almost all of the run time.
+   Fix: layout/merge_fingers.tcl writes the netlist that the benches simulate, with the fingers that share all four nets, length and finger width joined into one device of the summed width, finger count and junction geometry, and the dummies with all four terminals on one net left out.
+   Every wiring capacitor stays, and signoff's LVS matches the merged netlist against the schematic.
+   ota1_loop at tt reads 74.6 deg of phase margin and 57.4 deg of common-mode phase margin on the merged netlist, against 74.0 and 56.8 deg on Magic's own.

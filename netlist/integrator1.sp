@@ -1,4 +1,4 @@
-* first integrator: delaying, bottom-plate sampled, Cs1 = 1.2 pF and Ci1 = 4.8 pF a side
+* first integrator: delaying, bottom-plate sampled, Cs1 = 1.2 pF and Ci1 = 7.2 pF a side
 
 .subckt integrator1 vdd vss inp inn outp outn vrefp vrefn vcmo vcmi
 + p1 p1b p2 p2b p1d p1db p2d p2db fh fhb fl flb si sib sc scb rs rsb
@@ -40,7 +40,7 @@ xcsn2 topn botn cap_cmim w=14.1u l=14.1u
 xcsn3 topn botn cap_cmim w=14.1u l=14.1u
 xcsn4 topn botn cap_cmim w=14.1u l=14.1u
 
-* Ci1, sixteen units a side
+* Ci1, twenty-four units a side
 xcip1 sump outp cap_cmim w=14.1u l=14.1u
 xcip2 sump outp cap_cmim w=14.1u l=14.1u
 xcip3 sump outp cap_cmim w=14.1u l=14.1u
@@ -57,6 +57,14 @@ xcip13 sump outp cap_cmim w=14.1u l=14.1u
 xcip14 sump outp cap_cmim w=14.1u l=14.1u
 xcip15 sump outp cap_cmim w=14.1u l=14.1u
 xcip16 sump outp cap_cmim w=14.1u l=14.1u
+xcip17 sump outp cap_cmim w=14.1u l=14.1u
+xcip18 sump outp cap_cmim w=14.1u l=14.1u
+xcip19 sump outp cap_cmim w=14.1u l=14.1u
+xcip20 sump outp cap_cmim w=14.1u l=14.1u
+xcip21 sump outp cap_cmim w=14.1u l=14.1u
+xcip22 sump outp cap_cmim w=14.1u l=14.1u
+xcip23 sump outp cap_cmim w=14.1u l=14.1u
+xcip24 sump outp cap_cmim w=14.1u l=14.1u
 xcin1 sumn outn cap_cmim w=14.1u l=14.1u
 xcin2 sumn outn cap_cmim w=14.1u l=14.1u
 xcin3 sumn outn cap_cmim w=14.1u l=14.1u
@@ -73,6 +81,23 @@ xcin13 sumn outn cap_cmim w=14.1u l=14.1u
 xcin14 sumn outn cap_cmim w=14.1u l=14.1u
 xcin15 sumn outn cap_cmim w=14.1u l=14.1u
 xcin16 sumn outn cap_cmim w=14.1u l=14.1u
+xcin17 sumn outn cap_cmim w=14.1u l=14.1u
+xcin18 sumn outn cap_cmim w=14.1u l=14.1u
+xcin19 sumn outn cap_cmim w=14.1u l=14.1u
+xcin20 sumn outn cap_cmim w=14.1u l=14.1u
+xcin21 sumn outn cap_cmim w=14.1u l=14.1u
+xcin22 sumn outn cap_cmim w=14.1u l=14.1u
+xcin23 sumn outn cap_cmim w=14.1u l=14.1u
+xcin24 sumn outn cap_cmim w=14.1u l=14.1u
+
+* output load, two units a side
+* At the start of phase 2 the bottom plates step by 0.6 V faster than the op-amp answers, and the
+* outputs follow the summing nodes through Ci1. The load holds the dip of each output and keeps the
+* summing nodes above ground.
+xclp1 outp vss cap_cmim w=14.1u l=14.1u
+xclp2 outp vss cap_cmim w=14.1u l=14.1u
+xcln1 outn vss cap_cmim w=14.1u l=14.1u
+xcln2 outn vss cap_cmim w=14.1u l=14.1u
 
 * wiring estimates
 cw1 botp vss 20f

@@ -1,4 +1,4 @@
-* second integrator: Cs2 = 0.6 pF samples x1, Cd2 = 0.3 pF feeds the bit back, Ci2 = 1.2 pF
+* second integrator: Cs2 = 0.9 pF samples x1, Cd2 = 0.3 pF feeds the bit back, Ci2 = 1.2 pF
 
 .subckt integrator2 vdd vss inp inn outp outn vrefp vrefn vcmo vcmi
 + p1 p1b p2 p2b p1d p1db p2d p2db fh fhb fl flb rs rsb ibias
@@ -33,9 +33,11 @@ xrso outp outn rs rsb vdd vss tgate wn=4u wp=8u
 * Cs2 and Cd2 share the top plate
 xcsp1 topp sbotp cap_cmim w=14.1u l=14.1u
 xcsp2 topp sbotp cap_cmim w=14.1u l=14.1u
+xcsp3 topp sbotp cap_cmim w=14.1u l=14.1u
 xcdp1 topp dbotp cap_cmim w=14.1u l=14.1u
 xcsn1 topn sbotn cap_cmim w=14.1u l=14.1u
 xcsn2 topn sbotn cap_cmim w=14.1u l=14.1u
+xcsn3 topn sbotn cap_cmim w=14.1u l=14.1u
 xcdn1 topn dbotn cap_cmim w=14.1u l=14.1u
 
 * Ci2

@@ -13,9 +13,4 @@ xtrim vdd vss t0 t1 t2 t3 t4 t5 x1n x1p vcmi ibtrim trim_dac
 * the same current.
 xtrimcm vdd vss vss vss vss vss vss vss trimcm trimcm vcmi ibtrim trim_dac
 
-cw1 cmctl vss 5f
-cw2 cmref vss 5f
-cw3 x1p vss 5f
-cw4 x1n vss 5f
-cw5 trimcm vss 3f
 .ends ota1

@@ -25,6 +25,10 @@ xe3 e3 e3 vddl2 vddl2 sg13_lv_pmos w=4u l=1u
 
 .ic v(x1.pbias)={vdd} v(x1.nbias)=0 v(x1.degen)=0
 
+* Gear: under the trapezoidal rule the kick left a charge current in the output diodes
+* that never decayed, and x1 read 8.84 uA instead of 9.77 uA until the next breakpoint.
+.option method=gear
+
 .control
 set num_threads=1
 save i(vm1) i(vm2) i(vm3) i(vr1) i(vr2) i(vr3) i(vsup1) v(x1.start) v(x2.start)

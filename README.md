@@ -17,7 +17,7 @@ A six-bit current DAC trims the first op-amp's offset after every reset.
                                        ▼               ▼                            ▼
  inp ──►┌─────────────────────┐ x1 ┌──────────────────────┐ x2 ┌────────────┐
  inn ──►│ integrator1         ├───►│ integrator2          ├───►│ comparator ├──┬──► bit
-        │ Cs1 1.2p, Ci1 4.8p  │    │ Cs2 0.6p, Cd2 0.3p,  │    │ StrongARM  │  │
+        │ Cs1 1.2p, Ci1 7.2p  │    │ Cs2 0.9p, Cd2 0.3p,  │    │ StrongARM  │  │
         │ ota1 (ota, cmfb,    │    │ Ci2 1.2p             │    │ + SR latch │  │
         │ trim_dac)           │    │ ota2 (ota, cmfb)     │    └─────▲──────┘  │
         └──────────▲──────────┘    └──────────▲───────────┘          │ p1      │
@@ -97,7 +97,27 @@ Run the tests, as CI does:
 
     make test
 
-`make test` netlists every schematic from source into `build/`, runs the tests of the layout rule script, prints `signoff/pending`, and runs `signoff run` on both configurations: `signoff/ota1.toml` (kind analog, the first op-amp, which judges its rows on the extracted layout once it is drawn) and `signoff/alamid.toml` (kind models, every bench at tt, slow_cold and fast_hot).
+`make test` netlists every schematic from source into `build/`, draws and extracts the drawn cells (`make layout`), runs the tests of the layout rule script and then the script on `build/layout/ota1.gds`, prints `signoff/pending`, and runs `signoff run` on both configurations: `signoff/ota1.toml` (kind analog, the first op-amp, with DRC, LVS and its rows on the extracted cells) and `signoff/alamid.toml` (every bench at tt, slow_cold and fast_hot).
+
+## Drawn cells
+
+The first op-amp is drawn in Magic with the kit's device generators and straight wiring, one Tcl script a cell in `layout/`.
+`make layout` runs each script in a batch Magic session, writes the GDS into `build/layout/`, and adds the EXTBlock and pSD marks that Magic leaves off rppd resistors (`layout/marks.py`).
+
+| cell | contents | size (um) |
+|---|---|---|
+| ota | input pair M10 to M13 in ABBA order between two dummies, interleaved loads, each nulling device beside its replica, Cc on TopMetal1 stacks | 104.0 x 96.3 |
+| cmfb | sense and share capacitors in matched pairs, eight transmission gates | 37.0 x 49.7 |
+| trim_dac | 95 unit fingers of 1u/6u in a common-centroid array inside a ring of dummies, R1 as 13 legs of 23u, C1 | 160.2 x 55.1 |
+| ota1 | one ota, one cmfb and the two trim_dac instances, with supply rings | 136.2 x 357.4 |
+
+![ota1 layout](doc/ota1_layout.png)
+
+The picture is rendered from `build/layout/ota1.gds` by `layout/picture.py`.
+signoff extracts each cell with Magic and matches it with netgen.
+Magic writes every finger of an array as a device of its own, which more than doubled the run time of a modulator record, so `layout/merge_fingers.tcl` joins parallel fingers into one device and leaves out the shorted dummies.
+The merged netlist keeps every wiring capacitor, and signoff's LVS matches it against the schematic before the benches simulate it.
+Both configurations simulate ota, cmfb, trim_dac and ota1 from these netlists, and every other cell from its schematic.
 
 ## Layout rules
 
@@ -121,6 +141,6 @@ The script exits with 1 when a figure misses its limit, and with 2 when the GDS 
 | benches/ | ngspice testbenches named by the locked rows and by the project's own rows in `signoff/alamid.toml`, and benches/blocks/ for each leaf cell |
 | signoff/ | sign-off configurations (alamid, ota1), the locked limits and the list of open items |
 | crossings/ | the configuration of the crossings outside CI, the fixed-rppd variant of the nulling resistor and the report script |
-| layout/ | the script that measures LU.b and the spacing beside wide lines on a drawn GDS |
+| layout/ | the Magic scripts of the drawn cells, the rppd marks, the finger merge, the picture, and the script that measures LU.b and the spacing beside wide lines on a drawn GDS |
 | tests/ | planted faults (tests/faults/), test inputs (tests/cases/) and the tests of layout/rules.py |
 | doc/ | design review, design failures, crossings (written by `make crossings`) |
