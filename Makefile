@@ -27,7 +27,7 @@ build/cells/%.spice: cells/%.sch $(wildcard cells/*.sym)
 
 # drawn cells: each script builds its cell in one Magic session, and the rule writes it
 MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/$(PDK)/libs.tech/magic/ihp-sg13g2.magicrc
-LAYOUTS := ota cmfb trim_dac ota1
+LAYOUTS := ota cmfb trim_dac bias ota1
 
 layout: $(LAYOUTS:%=build/layout/%.gds) $(LAYOUTS:%=build/layout/%.sim.spice)
 

@@ -47,10 +47,15 @@ rp2 p2s p2 50
 rp2b p2bs p2b 50
 
 * integrator 1 in phase 2: Cs1 through its switches, Ci1, and Cs2 of the next stage
-xtopp topp sump p2 p2b vdd 0 tgate wn=1u wp=2u
-xtopn topn sumn p2 p2b vdd 0 tgate wn=1u wp=2u
-xrefp botp vrefn p2 p2b vdd 0 tgate wn=2u wp=4u
-xrefn botn vrefn p2 p2b vdd 0 tgate wn=2u wp=4u
+* the integrator's transmission gates, written out as devices since they lie outside ota1
+xtoppn topp p2 sump 0 sg13_lv_nmos w=1u l=0.13u
+xtoppp sump p2b topp vdd sg13_lv_pmos w=2u l=0.13u
+xtopnn topn p2 sumn 0 sg13_lv_nmos w=1u l=0.13u
+xtopnp sumn p2b topn vdd sg13_lv_pmos w=2u l=0.13u
+xrefpn botp p2 vrefn 0 sg13_lv_nmos w=2u l=0.13u
+xrefpp vrefn p2b botp vdd sg13_lv_pmos w=4u l=0.13u
+xrefnn botn p2 vrefn 0 sg13_lv_nmos w=2u l=0.13u
+xrefnp vrefn p2b botn vdd sg13_lv_pmos w=4u l=0.13u
 xcs1p topp botp cap_cmim w=28.23u l=28.23u
 xcs1n topn botn cap_cmim w=28.23u l=28.23u
 xci1p sump outn cap_cmim w=69.07u l=69.07u

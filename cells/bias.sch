@@ -32,56 +32,56 @@ C {lab_pin.sym} 180 0 0 0 {name=l14 lab=nbias}
 C {lab_pin.sym} 220 30 0 1 {name=l15 lab=vss}
 C {lab_pin.sym} 220 0 0 1 {name=l16 lab=vss}
 T {unit diode, 2 uA} 240 -60 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 0 200 0 0 {name=R1 model=rppd w=0.5u l=85u b=0 m=1 body=vss spiceprefix=X}
+C {sg13g2_pr/rppd.sym} 0 200 0 0 {name=R1 model=rppd w=0.5u l=17u b=0 m=1 body=vss spiceprefix=X}
 C {lab_pin.sym} 0 170 0 1 {name=l17 lab=degen}
-C {lab_pin.sym} 0 230 0 1 {name=l18 lab=vss}
+C {lab_pin.sym} 0 230 0 1 {name=l18 lab=degen1}
 T {sets gm of the unit to about 1/r} 40 140 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 80 200 0 0 {name=R2 model=rppd w=0.5u l=17u b=0 m=1 body=vss spiceprefix=X}
+C {lab_pin.sym} 80 170 0 1 {name=l19 lab=degen1}
+C {lab_pin.sym} 80 230 0 1 {name=l20 lab=degen2}
+C {sg13g2_pr/rppd.sym} 160 200 0 0 {name=R3 model=rppd w=0.5u l=17u b=0 m=1 body=vss spiceprefix=X}
+C {lab_pin.sym} 160 170 0 1 {name=l21 lab=degen2}
+C {lab_pin.sym} 160 230 0 1 {name=l22 lab=degen3}
+C {sg13g2_pr/rppd.sym} 240 200 0 0 {name=R4 model=rppd w=0.5u l=17u b=0 m=1 body=vss spiceprefix=X}
+C {lab_pin.sym} 240 170 0 1 {name=l23 lab=degen3}
+C {lab_pin.sym} 240 230 0 1 {name=l24 lab=degen4}
+C {sg13g2_pr/rppd.sym} 320 200 0 0 {name=R5 model=rppd w=0.5u l=17u b=0 m=1 body=vss spiceprefix=X}
+C {lab_pin.sym} 320 170 0 1 {name=l25 lab=degen4}
+C {lab_pin.sym} 320 230 0 1 {name=l26 lab=vss}
 C {sg13g2_pr/sg13_lv_pmos.sym} 400 -200 0 0 {name=M5 l=20u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 420 -170 0 1 {name=l19 lab=start}
-C {lab_pin.sym} 380 -200 0 0 {name=l20 lab=vss}
-C {lab_pin.sym} 420 -230 0 1 {name=l21 lab=vdd}
-C {lab_pin.sym} 420 -200 0 1 {name=l22 lab=vdd}
+C {lab_pin.sym} 420 -170 0 1 {name=l27 lab=start}
+C {lab_pin.sym} 380 -200 0 0 {name=l28 lab=vss}
+C {lab_pin.sym} 420 -230 0 1 {name=l29 lab=vdd}
+C {lab_pin.sym} 420 -200 0 1 {name=l30 lab=vdd}
 T {weak pull-up, under 0.5 uA} 440 -260 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 400 0 0 0 {name=M6 l=2u w=8u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 420 -30 0 1 {name=l23 lab=start}
-C {lab_pin.sym} 380 0 0 0 {name=l24 lab=nbias}
-C {lab_pin.sym} 420 30 0 1 {name=l25 lab=vss}
-C {lab_pin.sym} 420 0 0 1 {name=l26 lab=vss}
+C {lab_pin.sym} 420 -30 0 1 {name=l31 lab=start}
+C {lab_pin.sym} 380 0 0 0 {name=l32 lab=nbias}
+C {lab_pin.sym} 420 30 0 1 {name=l33 lab=vss}
+C {lab_pin.sym} 420 0 0 1 {name=l34 lab=vss}
 T {2x the unit, pulls start low once running} 440 -60 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 600 -100 0 0 {name=M7 l=0.5u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 620 -130 0 1 {name=l27 lab=pbias}
-C {lab_pin.sym} 580 -100 0 0 {name=l28 lab=start}
-C {lab_pin.sym} 620 -70 0 1 {name=l29 lab=nbias}
-C {lab_pin.sym} 620 -100 0 1 {name=l30 lab=vss}
+C {lab_pin.sym} 620 -130 0 1 {name=l35 lab=pbias}
+C {lab_pin.sym} 580 -100 0 0 {name=l36 lab=start}
+C {lab_pin.sym} 620 -70 0 1 {name=l37 lab=nbias}
+C {lab_pin.sym} 620 -100 0 1 {name=l38 lab=vss}
 T {kicks current through both diodes} 640 -160 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 800 0 0 0 {name=M8 l=2u w=20.0u ng=5 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 820 -30 0 1 {name=l31 lab=ib1}
-C {lab_pin.sym} 780 0 0 0 {name=l32 lab=nbias}
-C {lab_pin.sym} 820 30 0 1 {name=l33 lab=vss}
-C {lab_pin.sym} 820 0 0 1 {name=l34 lab=vss}
+C {lab_pin.sym} 820 -30 0 1 {name=l39 lab=ib1}
+C {lab_pin.sym} 780 0 0 0 {name=l40 lab=nbias}
+C {lab_pin.sym} 820 30 0 1 {name=l41 lab=vss}
+C {lab_pin.sym} 820 0 0 1 {name=l42 lab=vss}
 T {5x the unit, 10 uA} 840 -60 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1000 0 0 0 {name=M9 l=2u w=12.0u ng=3 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1020 -30 0 1 {name=l35 lab=ib2}
-C {lab_pin.sym} 980 0 0 0 {name=l36 lab=nbias}
-C {lab_pin.sym} 1020 30 0 1 {name=l37 lab=vss}
-C {lab_pin.sym} 1020 0 0 1 {name=l38 lab=vss}
+C {lab_pin.sym} 1020 -30 0 1 {name=l43 lab=ib2}
+C {lab_pin.sym} 980 0 0 0 {name=l44 lab=nbias}
+C {lab_pin.sym} 1020 30 0 1 {name=l45 lab=vss}
+C {lab_pin.sym} 1020 0 0 1 {name=l46 lab=vss}
 T {3x the unit, 6 uA} 1040 -60 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1200 0 0 0 {name=M10 l=2u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1220 -30 0 1 {name=l39 lab=ibt}
-C {lab_pin.sym} 1180 0 0 0 {name=l40 lab=nbias}
-C {lab_pin.sym} 1220 30 0 1 {name=l41 lab=vss}
-C {lab_pin.sym} 1220 0 0 1 {name=l42 lab=vss}
+C {lab_pin.sym} 1220 -30 0 1 {name=l47 lab=ibt}
+C {lab_pin.sym} 1180 0 0 0 {name=l48 lab=nbias}
+C {lab_pin.sym} 1220 30 0 1 {name=l49 lab=vss}
+C {lab_pin.sym} 1220 0 0 1 {name=l50 lab=vss}
 T {unit, 2 uA} 1240 -60 0 0 0.2 0.2 {}
-C {capa.sym} 1400 0 0 0 {name=cw1 value=3f}
-C {lab_pin.sym} 1400 -30 0 1 {name=l43 lab=pbias}
-C {lab_pin.sym} 1400 30 0 1 {name=l44 lab=vss}
-C {capa.sym} 1520 0 0 0 {name=cw2 value=4f}
-C {lab_pin.sym} 1520 -30 0 1 {name=l45 lab=nbias}
-C {lab_pin.sym} 1520 30 0 1 {name=l46 lab=vss}
-C {capa.sym} 1640 0 0 0 {name=cw3 value=2f}
-C {lab_pin.sym} 1640 -30 0 1 {name=l47 lab=degen}
-C {lab_pin.sym} 1640 30 0 1 {name=l48 lab=vss}
-C {capa.sym} 1760 0 0 0 {name=cw4 value=2f}
-C {lab_pin.sym} 1760 -30 0 1 {name=l49 lab=start}
-C {lab_pin.sym} 1760 30 0 1 {name=l50 lab=vss}
 T {typed out by cells/bias.tcl, edit that file} -600 -280 0 0 0.2 0.2 {}

@@ -152,8 +152,9 @@ The fixes and figures in this table come from schematic runs of the named benche
    * - 21
      - The planted fault patches cells/ota.tcl, which no longer reaches the benches once ota is drawn and extracted.
      - high
-     - The fault now aims at the bias cell, which stays schematic: its output for the first op-amp is drawn as one unit device instead of five.
-     - The fault check of `signoff run`, through unity_gain_frequency (4.8 MHz at tt against 10 MHz in a ota1_loop run of the patched tree).
+     - The fault now aims at the clock generator, which stays schematic: the MIM of each non-overlap delay is drawn 0.8 um square instead of 8 um.
+       A second planted fault in the ota1 configuration leaves out the TopVia1 cut under both Cc top plates of the drawn op-amp.
+     - The fault checks of both configurations: non_overlap falls to 2.74 ns at fast_hot against 3 ns in a clockgen run of the patched tree, and LVS of ota finds zp and zn open.
    * - 22
      - The noise and distortion budget added to exactly 80 dB at fast_hot, and nothing measured the op-amp's noise.
      - high

@@ -243,3 +243,16 @@ Extracted record too slow
    Fix: layout/merge_fingers.tcl writes the netlist that the benches simulate, with the fingers that share all four nets, length and finger width joined into one device of the summed width, finger count and junction geometry, and the dummies with all four terminals on one net left out.
    Every wiring capacitor stays, and signoff's LVS matches the merged netlist against the schematic.
    ota1_loop at tt reads 74.6 deg of phase margin and 57.4 deg of common-mode phase margin on the merged netlist, against 74.0 and 56.8 deg on Magic's own.
+
+Bias cell first DRC runs
+   The first DRC run of the drawn bias cell (signoff run of a configuration with bias alone, drc lvs pex) failed four rules, with LVS clean.
+   pSD.j failed 16 times and pSD.i 3 times because the generator's guard ring, on the side of a device without gate contacts, leaves 0.22 um from the pSD of the ring to the NMOS gate and 0.18 um of pSD around the PMOS gate.
+   M2.d failed 22 times on the 0.3 um square Metal2 of the via stacks from each guard ring to its rail, and M1.d twice on the source and drain pads of the 0.3 um wide M5.
+   Fix: every transistor has gate contacts on both ends, which moves the ring away on both sides, the ring stacks hold 0.3 by 0.5 um of Metal2, and the M5 pads grow outwards with a tab.
+   The second run failed M1.d once on the far gate contact of M7 (0.074 um2 at L = 0.5 um) and M2.b 8 times where the ring stacks lay 0.2 um from a supply riser.
+   Fix: M7's far gate contact gets a 0.3 by 0.22 um pad, and the stacks are 0.3 um wide.
+   The third run gave no DRC error and a clean LVS.
+
+Bias currents lower on the drawn resistor
+   R1 is drawn as 5 legs of 17 um in series. With the schematic's single 85u resistor the bias bench read ib1 = 9.768 uA at tt, and on the extracted cell 9.640 uA (1.3 % lower), since each leg adds its own two heads.
+   Fix: the schematic holds the same 5 legs of 17u, and the bias bench at tt reads 9.640 uA on it and 9.644 uA on the extracted cell.

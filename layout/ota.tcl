@@ -99,31 +99,27 @@ proc ota_layout::strip {name index} {
     return [lindex [get $name strips] $index]
 }
 
-# drain strap from x1 to x2, by default over the outer drain strips
-proc ota_layout::drain_strap {name {x1 {}} {x2 {}}} {
+# strap from x1 to x2 over every other strip, by default the outer ones
+# (first 0 takes the drain strips, first 1 the source strips)
+proc ota_layout::strap {name first terminal x1 x2} {
     set strips [get $name strips]
-    set y [get $name drain]
+    set y [get $name $terminal]
     set middle [expr {([get $name bottom] + [get $name top]) / 2.0}]
-    for {set i 0} {$i < [llength $strips]} {incr i 2} {
+    for {set i $first} {$i < [llength $strips]} {incr i 2} {
         set x [lindex $strips $i]
         rect m2 [expr {$x - 0.1}] $middle [expr {$x + 0.1}] $y
     }
-    if {$x1 eq {}} {set x1 [lindex $strips 0]}
-    if {$x2 eq {}} {set x2 [lindex $strips end-[expr {([llength $strips] - 1) % 2}]]}
+    if {$x1 eq {}} {set x1 [lindex $strips $first]}
+    if {$x2 eq {}} {set x2 [lindex $strips end-[expr {([llength $strips] - 1 - $first) % 2}]]}
     line m2 $x1 $y $x2 $y
 }
 
+proc ota_layout::drain_strap {name {x1 {}} {x2 {}}} {
+    strap $name 0 drain $x1 $x2
+}
+
 proc ota_layout::source_strap {name {x1 {}} {x2 {}}} {
-    set strips [get $name strips]
-    set y [get $name source]
-    set middle [expr {([get $name bottom] + [get $name top]) / 2.0}]
-    for {set i 1} {$i < [llength $strips]} {incr i 2} {
-        set x [lindex $strips $i]
-        rect m2 [expr {$x - 0.1}] $middle [expr {$x + 0.1}] $y
-    }
-    if {$x1 eq {}} {set x1 [lindex $strips 1]}
-    if {$x2 eq {}} {set x2 [lindex $strips end-[expr {[llength $strips] % 2}]]}
-    line m2 $x1 $y $x2 $y
+    strap $name 1 source $x1 $x2
 }
 
 # gate bar extended to x with a metal1 to metal2 pad there

@@ -101,7 +101,7 @@ Run the tests, as CI does:
 
 ## Drawn cells
 
-The first op-amp is drawn in Magic with the kit's device generators and straight wiring, one Tcl script a cell in `layout/`.
+The first op-amp and the bias are drawn in Magic with the kit's device generators and straight wiring, one Tcl script a cell in `layout/`.
 `make layout` runs each script in a batch Magic session, writes the GDS into `build/layout/`, and adds the EXTBlock and pSD marks that Magic leaves off rppd resistors (`layout/marks.py`).
 
 | cell | contents | size (um) |
@@ -109,6 +109,7 @@ The first op-amp is drawn in Magic with the kit's device generators and straight
 | ota | input pair M10 to M13 in ABBA order between two dummies, interleaved loads, each nulling device beside its replica, Cc on TopMetal1 stacks | 104.0 x 96.3 |
 | cmfb | sense and share capacitors in matched pairs, eight transmission gates | 37.0 x 49.7 |
 | trim_dac | 95 unit fingers of 1u/6u in a common-centroid array inside a ring of dummies, R1 as 13 legs of 23u, C1 | 160.2 x 55.1 |
+| bias | the beta multiplier with M3 split about M4, its output mirrors beside M4, R1 as 5 legs of 17u | 73.7 x 22.9 |
 | ota1 | one ota, one cmfb and the two trim_dac instances, with supply rings | 136.2 x 357.4 |
 
 ![ota1 layout](doc/ota1_layout.png)
@@ -117,7 +118,7 @@ The picture is rendered from `build/layout/ota1.gds` by `layout/picture.py`.
 signoff extracts each cell with Magic and matches it with netgen.
 Magic writes every finger of an array as a device of its own, which more than doubled the run time of a modulator record, so `layout/merge_fingers.tcl` joins parallel fingers into one device and leaves out the shorted dummies.
 The merged netlist keeps every wiring capacitor, and signoff's LVS matches it against the schematic before the benches simulate it.
-Both configurations simulate ota, cmfb, trim_dac and ota1 from these netlists, and every other cell from its schematic.
+Both configurations simulate ota, cmfb, trim_dac, bias and ota1 from these netlists, and every other cell from its schematic.
 
 ## Layout rules
 
