@@ -34,6 +34,14 @@ rp1b p1bs p1b 50
 rp2 p2s p2 50
 rp2b p2bs p2b 50
 
+* The comparator strobes outputs that the loop holds within a millivolt, so it regenerates
+* slowly at every rising edge of p1. Breakpoints every 0.25 ns for 8 ns after each edge keep the
+* steps short through it, since one step across the regeneration stopped the slow_cold run.
+vstrobe strobe_steps 0 pwl(0n 0 0.25n 0 0.5n 0 0.75n 0 1n 0 1.25n 0 1.5n 0 1.75n 0 2n 0
++ 2.25n 0 2.5n 0 2.75n 0 3n 0 3.25n 0 3.5n 0 3.75n 0 4n 0 4.25n 0
++ 4.5n 0 4.75n 0 5n 0 5.25n 0 5.5n 0 5.75n 0 6n 0 6.25n 0 6.5n 0
++ 6.75n 0 7n 0 7.25n 0 7.5n 0 7.75n 0 8n 0 500n 0) r=0 td=249n
+
 * integrator 2 in phase 2: Cs2 at vcmo, Cd2 at a reference, Ci2, and the comparator
 xtopp topp sump p2 p2b vdd 0 tgate wn=1u wp=2u
 xtopn topn sumn p2 p2b vdd 0 tgate wn=1u wp=2u

@@ -256,3 +256,9 @@ Bias cell first DRC runs
 Bias currents lower on the drawn resistor
    R1 is drawn as 5 legs of 17 um in series. With the schematic's single 85u resistor the bias bench read ib1 = 9.768 uA at tt, and on the extracted cell 9.640 uA (1.3 % lower), since each leg adds its own two heads.
    Fix: the schematic holds the same 5 legs of 17u, and the bias bench at tt reads 9.640 uA on it and 9.644 uA on the extracted cell.
+
+Second op-amp loop bench stopped at slow_cold
+   With the drawn op-amp and CMFB extracted, ota2_loop at slow_cold stopped at 10.7509 us with a time step of 2.5e-21 s, and ngspice named the bias node pbias.
+   The loop holds the second op-amp's outputs within 0.2 mV of each other, and the comparator that loads them strobes at every rising edge of p1 and hovers before it decides.
+   The run failed 1 ns after such an edge, where the comparator's internal nodes moved 0.18 V within the last three steps.
+   Fix: the bench forces breakpoints every 0.25 ns for 8 ns after each rising edge of p1, as the whole-modulator benches do after each strobe, and the same run then finishes (107.3 deg of phase margin).
