@@ -4,7 +4,7 @@ Design review
 The plan was read by reviewers who had no part in it, each working concrete cases through it at the worst corner.
 Every fault they could show is listed below with the fix that the design now carries and the run that covers it.
 A second reading of the plan added the last three cases.
-The figures named in the last column are printed by the benches of the schematic configuration (``signoff run signoff/alamid.toml``).
+The last column names the row or run that covers each case. The figures quoted there come from schematic runs made before the cells were drawn, and the README gives those of the last CI run, which simulates the drawn cells from their extraction.
 Printed figures that no locked row holds are marked as printed.
 
 .. list-table::

@@ -28,60 +28,66 @@ A six-bit current DAC trims the first op-amp's offset after every reset.
 
 ## Results
 
-Every figure below comes from the schematics (each leaf cell netlisted from its xschem schematic, with junction areas and estimated wire capacitors), in one run of `.ci/run` on a clean clone of the committed sources (`make test`, which runs `signoff run` on both configurations).
-Nothing comes from an extracted layout or from the model, because no cell is drawn yet and the model is not built.
+The figures below come from one run of `.ci/run` on a clean clone of the committed sources (`make test`, which runs `signoff run` on both configurations).
+The first op-amp (ota, cmfb, both trim DACs and their top cell ota1), the op-amp and CMFB of the second integrator and the bias are simulated from their extracted layout, with wiring capacitance (column "source": layout).
+The clock generator, comparator, references and switches are simulated from their schematics, and a whole-modulator bench mixes both (source: mixed).
+Nothing comes from the model, which is not built yet.
 Rows marked open are missed and stand in `signoff/pending` with their reasons.
 
-| row | limit | tt | slow_cold | fast_hot |
-|---|---|---|---|---|
-| ones density, +0.2 V, 256 clocks | 0.605 to 0.645 | 0.629 | 0.625 | 0.625 |
-| decisions against the sign of x2 (above 1 mV) | none | 0 | 0 | 0 |
-| power, whole modulator with references | at most 0.65 mW at tt | 0.326 mW | | |
-| first op-amp DC gain | at least 60 dB | 68.8 dB | 70.2 dB | 66.7 dB |
-| first op-amp phase margin, integrator load | at least 55 deg | 85.8 | 89.4 | 83.4 |
-| first op-amp common-mode phase margin | at least 45 deg | 61.7 | 57.7 | 60.5 |
-| second op-amp phase margin | at least 55 deg | 102.3 | 105.8 | 102.7 |
-| second op-amp common-mode phase margin | at least 45 deg | 72.3 | 68.6 | 71.1 |
-| output common mode from VCMO, first and second op-amp | within 5 mV | 1.1, 0.7 mV | 3.6, 2.9 mV | -2.1, -1.3 mV |
-| driver Vds - Vdsat, first and second op-amp | at least 50 mV | 92, 62 mV | 92, 71 mV | 125, 77 mV |
-| Ron gm of the nulling device, first op-amp | 1.8 to 2.2 | 2.18 | 2.12 | 2.18 |
-| output common mode late in reset, first op-amp | within 50 mV | -2.2 mV | 1.2 mV | -4.9 mV |
-| clocks after release to VCMI within 10 mV | at most 2 | 1 | 1 | 1 |
-| start-up after a 10 us supply ramp | at most 20 us | 0.94 us | 0.94 us | 0.94 us |
-| trim range, mid code to top code | at least 15 mV | 18.4 mV | 20.6 mV | 17.2 mV |
-| trim range, bottom code to mid code | at least 15 mV | 19.0 mV | 21.2 mV | 17.7 mV |
-| trim step (budget) | 0.5 to 0.6 mV | 0.594 | 0.663 (open) | 0.554 |
-| offset before trim, one sigma of 20 samples | at most 2.5 mV | 0.74 mV | 0.80 mV | 0.67 mV |
-| trim range left beyond the offset, 20 samples | at least 3 mV | 16.7 mV | 18.1 mV | 16.0 mV |
-| trim DAC DNL, 20 samples | at most 0.5 LSB | 0.38 | 0.46 | 0.29 |
-| comparator offset, 20 samples | within 25 mV | -9.0 to 9.3 mV | | |
-| ones at code 0 and 63, cal asserted | 118 to 138, more at 63 | 125 and 131 | | |
-| density at +0.4 V and -0.4 V | 0.75 and 0.25, plus or minus 0.02 | | 0.750 and 0.250 | |
-| x1 swing margin at +0.4 V and -0.4 V | at least 80 mV | | 70 and 62 mV (open) | |
-| x2 swing margin at +0.4 V and -0.4 V | at least 150 mV | | 209 and 158 mV | |
-| first op-amp white noise in the band | at most 60 uV2 | 181 (open) | 126 (open) | 265 (open) |
-| first op-amp flicker noise in the band | at most 30 uV2 | 165 (open) | 130 (open) | 214 (open) |
+| row | limit | source | tt | slow_cold | fast_hot |
+|---|---|---|---|---|---|
+| ones density, +0.2 V, 256 clocks | 0.605 to 0.645 | mixed | 0.625 | 0.629 | 0.625 |
+| decisions against the sign of x2 (above 1 mV) | none | mixed | 0 | 0 | 0 |
+| power, whole modulator with references | at most 0.65 mW at tt | mixed | 0.322 mW | | |
+| first op-amp DC gain | at least 60 dB | layout | 68.9 dB | 70.3 dB | 66.6 dB |
+| first op-amp phase margin, integrator load | at least 55 deg | layout | 74.6 | 78.4 | 71.1 |
+| first op-amp common-mode phase margin | at least 45 deg | layout | 57.5 | 53.2 | 56.5 |
+| first op-amp unity-gain frequency | at least 10 MHz | layout | 15.4 | 11.8 | 19.1 |
+| second op-amp phase margin | at least 55 deg | mixed | 100.8 | 107.2 | 100.5 |
+| second op-amp common-mode phase margin | at least 45 deg | mixed | 72.8 | 68.8 | 71.8 |
+| output common mode from VCMO, first and second op-amp | within 5 mV | layout, mixed | 0.7, 0.3 mV | 2.9, 2.3 mV | -2.4, -1.5 mV |
+| driver Vds - Vdsat, first and second op-amp | at least 50 mV | layout, mixed | 91, 61 mV | 92, 70 mV | 124, 76 mV |
+| Ron gm of the nulling device, first and second op-amp | 1.8 to 2.2 | layout, mixed | 2.18, 2.18 | 2.11, 2.09 | 2.17, 2.18 |
+| output common mode late in reset, first op-amp | within 50 mV | mixed | -1.6 mV | 1.5 mV | -4.8 mV |
+| clocks after release to VCMI within 10 mV | at most 2 | mixed | 1 | 1 | 1 |
+| start-up after a 10 us supply ramp | at most 20 us | mixed | 0.94 us | 0.94 us | 0.94 us |
+| bias settled on a steady supply | at most 10 us | layout | 0.15 us | 0.16 us | 0.15 us |
+| non-overlap gap | at least 3 ns | schematic | 5.68 ns | 7.99 ns | 4.70 ns |
+| trim range, mid code to top code | at least 15 mV | layout | 17.7 mV | 19.8 mV | 16.5 mV |
+| trim range, bottom code to mid code | at least 15 mV | layout | 18.2 mV | 20.4 mV | 17.0 mV |
+| trim step (budget) | 0.5 to 0.6 mV | layout | 0.570 | 0.639 (open) | 0.532 |
+| offset before trim, one sigma of 20 samples | at most 2.5 mV | layout | 0.92 mV | 0.92 mV | 0.94 mV |
+| trim range left beyond the offset, 20 samples | at least 3 mV | layout | 15.9 mV | 17.6 mV | 15.0 mV |
+| trim DAC DNL, 20 samples | at most 0.5 LSB | layout | 0.24 | 0.29 | 0.20 |
+| comparator offset, 20 samples | within 25 mV | mixed | -9.0 to 9.3 mV | | |
+| ones at code 0 and 63, cal asserted | 118 to 138, more at 63 | mixed | 124 and 130 | | |
+| density at +0.4 V and -0.4 V | 0.75 and 0.25, plus or minus 0.02 | mixed | | 0.750 and 0.250 | |
+| x1 swing margin at +0.4 V and -0.4 V | at least 80 mV | mixed | | 150 and 166 mV | |
+| x2 swing margin at +0.4 V and -0.4 V | at least 150 mV | mixed | | 190 and 214 mV | |
+| first op-amp white noise in the band | at most 60 uV2 | layout | 200 (open) | 141 (open) | 287 (open) |
+| first op-amp flicker noise in the band | at most 30 uV2 | layout | 161 (open) | 127 (open) | 209 (open) |
 
 The noise figures are estimates from .noise, since ngspice's devices are silent in a transient.
+The swing benches run at slow_cold in CI. The crossings run found the output range smallest at fast_hot, where the margins fall short, which stands open.
 The rows on calibrated offset, SNDR, the model and the calibration logic are not built yet and stand in `signoff/pending` with every other open item.
-The extracted rows of `signoff/ota1.toml` (DC gain, phase margin and common-mode phase margin) are held on the schematic until ota, cmfb and trim_dac are drawn.
-The crossings outside CI are recorded in the Crossings document in doc/, which `make crossings` writes.
+`signoff/ota1.toml` ends in SIGNOFF PASS: DRC and LVS of ota, cmfb, trim_dac, bias and ota1 are clean, its three locked rows above hold on the extracted cells, and its planted layout fault (a missing TopVia1 under both Cc top plates) is caught by LVS.
+The crossings outside CI are recorded in the Crossings document in doc/, which `make crossings` writes; they ran on the schematic before the cells were drawn.
 
-Single-thread run time of each bench in the same run, which bounds its CPU time from above, 138 minutes in all:
+Single-thread run time of each bench in the same run, which bounds its CPU time from above, 143 minutes in all for `signoff/alamid.toml` and about 2 minutes for `signoff/ota1.toml`, 20 minutes of wall time on 8 cores:
 
 | bench | runs | minutes |
 |---|---|---|
-| modulator | 3 | 39.1 |
-| trim | 63 | 21.8 |
-| trim_direction_code0, trim_direction_code63 | 2 | 27.0 |
-| swing_positive, swing_negative | 2 | 25.9 |
-| startup | 3 | 8.3 |
-| comparator_offset | 20 | 4.7 |
-| comparator | 3 | 2.3 |
-| ota1_loop (both configurations), ota2_loop, ota1_noise | 15 | 7.3 |
-| clockgen, trim_dac, bias, refgen, tgate | 75 | 1.6 |
+| modulator | 3 | 41.5 |
+| trim | 63 | 21.5 |
+| trim_direction_code0, trim_direction_code63 | 2 | 28.7 |
+| swing_positive, swing_negative | 2 | 28.1 |
+| startup | 3 | 9.5 |
+| comparator_offset | 20 | 4.3 |
+| comparator | 3 | 2.2 |
+| ota1_loop, ota2_loop, ota1_noise | 9 | 5.8 |
+| clockgen, trim_dac, bias, refgen, tgate | 75 | 1.4 |
 
-A 256-clock record takes 13 to 14 minutes, against the 7 minutes of its budget, which stands open.
+A 256-clock record takes 13.8 to 14.4 minutes, against the 7 minutes of its budget, which stands open.
 
 ## Use
 
