@@ -31,7 +31,7 @@ LAYOUTS := ota cmfb trim_dac bias ota1
 
 layout: $(LAYOUTS:%=build/layout/%.gds) $(LAYOUTS:%=build/layout/%.sim.spice)
 
-build/layout/%.gds: layout/%.tcl layout/marks.py
+build/layout/%.gds: layout/%.tcl layout/draw.tcl layout/marks.py
 	@mkdir -p $(@D)
 	printf 'source layout/$*.tcl\nload $*\ngds write $@\nquit -noprompt\n' > build/layout/$*.run.tcl
 	$(MAGIC) build/layout/$*.run.tcl > build/layout/$*.log 2>&1 || { cat build/layout/$*.log; exit 1; }

@@ -1,5 +1,7 @@
+source [file join [file dirname [info script]] draw.tcl]
+
 namespace eval bias_layout {
-    variable devices {}
+    namespace import ::draw::rect ::draw::pin
     variable risers {}
 
     # rows and rails (um)
@@ -8,15 +10,6 @@ namespace eval bias_layout {
     variable pmos_top 4.0
     variable track_low 10.5
     variable tracks {ibt ib2 ib1 degen nbias pbias start vss}
-}
-
-proc bias_layout::rect {layer x1 y1 x2 y2} {
-    set xa [expr {min($x1, $x2)}]
-    set xb [expr {max($x1, $x2)}]
-    set ya [expr {min($y1, $y2)}]
-    set yb [expr {max($y1, $y2)}]
-    box values ${xa}um ${ya}um ${xb}um ${yb}um
-    paint $layer
 }
 
 # cut with its lower and upper metal, sizes as width and height
@@ -54,20 +47,6 @@ proc bias_layout::riser {net x y1 y2} {
     via 2 $x $y2 {0.22 0.3} {0.4 0.4}
 }
 
-proc bias_layout::place {type x y args} {
-    variable devices
-    set key [list $type {*}$args]
-    box values ${x}um ${y}um ${x}um ${y}um
-    if {[dict exists $devices $key]} {
-        getcell [dict get $devices $key]
-    } else {
-        # gencell regenerates an instance of an existing name, so each size gets its own
-        magic::gencell sg13g2::$type bias_D[dict size $devices] {*}$args
-        dict set devices $key [instance list celldef]
-    }
-    select clear
-}
-
 # One guarded transistor. Terminals lists the net of each diffusion strip
 # from the left; strips on the supply go to the rail, the others and the
 # gate go to the channel.
@@ -81,7 +60,7 @@ proc bias_layout::transistor {type x w l fingers gate terminals} {
     # on a side without them is too close for pSD.i and pSD.j.
     if {$type eq "nmos"} {
         set y $nmos_y
-        place sg13_lv_nmos $x $y w $w l $l nf $fingers guard 1 topc 1 botc 1 \
+        draw::place bias_D sg13_lv_nmos $x $y w $w l $l nf $fingers guard 1 topc 1 botc 1 \
             viasrc 0 viadrn 0 viagate 0
         set supply vss
         set rail $y
@@ -91,7 +70,7 @@ proc bias_layout::transistor {type x w l fingers gate terminals} {
         set bar_y [expr {$y + $w + 0.73}]
     } else {
         set y [expr {$pmos_y + $pmos_top - $w}]
-        place sg13_lv_pmos $x $y w $w l $l nf $fingers guard 1 topc 1 botc 1 \
+        draw::place bias_D sg13_lv_pmos $x $y w $w l $l nf $fingers guard 1 topc 1 botc 1 \
             viasrc 0 viadrn 0 viagate 0
         set supply vdd
         set rail [expr {$y + $w + 1.18}]
@@ -139,14 +118,6 @@ proc bias_layout::transistor {type x w l fingers gate terminals} {
         via 2 $xc $rail {0.3 0.5} {0.4 0.4}
     }
     return [expr {$right + 1.2}]
-}
-
-proc bias_layout::pin {name layer x1 y1 x2 y2 index} {
-    rect $layer $x1 $y1 $x2 $y2
-    box values ${x1}um ${y1}um ${x2}um ${y2}um
-    # Magic's label fails with an empty message inside a proc, so it runs at the global level
-    uplevel #0 [list label $name c $layer]
-    uplevel #0 [list port make $index]
 }
 
 proc bias_layout::draw {} {

@@ -1,4 +1,7 @@
+source [file join [file dirname [info script]] draw.tcl]
+
 namespace eval cmfb_layout {
+    namespace import ::draw::rect ::draw::pin
     # rows (um)
     variable nmos_row 29.0
     variable pmos_row 30.6
@@ -12,15 +15,6 @@ namespace eval cmfb_layout {
     # gate being drawn
     variable column 0
     variable side 1
-}
-
-proc cmfb_layout::rect {layer x1 y1 x2 y2} {
-    set xa [expr {min($x1, $x2)}]
-    set xb [expr {max($x1, $x2)}]
-    set ya [expr {min($y1, $y2)}]
-    set yb [expr {max($y1, $y2)}]
-    box values ${xa}um ${ya}um ${xb}um ${yb}um
-    paint $layer
 }
 
 proc cmfb_layout::via {cut lower upper x y} {
@@ -48,15 +42,6 @@ proc cmfb_layout::generate {device name x y args} {
 
 proc cmfb_layout::stack {name bottom top x y} {
     generate via $name $x $y metalbot $bottom metaltop $top
-}
-
-proc cmfb_layout::pin {name layer x1 y1 x2 y2 index} {
-    rect $layer $x1 $y1 $x2 $y2
-    box values ${x1}um ${y1}um ${x2}um ${y2}um
-    # Magic's label command fails with an empty message when called inside a
-    # proc, so it runs at the global level.
-    uplevel #0 [list label $name c $layer]
-    uplevel #0 [list port make $index]
 }
 
 # x of a point of the gate being drawn, mirrored on the left half

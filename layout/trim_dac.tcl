@@ -1,10 +1,7 @@
-namespace eval trim_dac {
-    variable devices {}
-}
+source [file join [file dirname [info script]] draw.tcl]
 
-proc trim_dac::rect {layer x1 y1 x2 y2} {
-    box values ${x1}um ${y1}um ${x2}um ${y2}um
-    paint $layer
+namespace eval trim_dac {
+    namespace import ::draw::rect ::draw::pin
 }
 
 # via stack from metal lo up to metal hi, centred on x y
@@ -26,27 +23,6 @@ proc trim_dac::hline {layer x1 x2 y width} {
 proc trim_dac::vline {layer x y1 y2 width} {
     set half [expr {$width / 2.0}]
     rect $layer [expr {$x - $half}] [expr {min($y1, $y2)}] [expr {$x + $half}] [expr {max($y1, $y2)}]
-}
-
-# place a kit device with its lower-left corner at x y, one generated cell per size
-proc trim_dac::device {type x y args} {
-    variable devices
-    set key [list $type {*}$args]
-    box values ${x}um ${y}um ${x}um ${y}um
-    if {[dict exists $devices $key]} {
-        getcell [dict get $devices $key]
-    } else {
-        # gencell regenerates an existing instance of the same name, so each size gets its own
-        magic::gencell sg13g2::$type D[dict size $devices] {*}$args guard 0 viasrc 0 viadrn 0 viagate 0
-        dict set devices $key [instance list celldef]
-    }
-    select clear
-}
-
-proc trim_dac::pin {name layer x1 y1 x2 y2 index} {
-    box values ${x1}um ${y1}um ${x2}um ${y2}um
-    magic::label $name FreeSans 0.2um 0 0 0 c $layer
-    port make $index
 }
 
 proc trim_dac::build {} {
@@ -116,7 +92,7 @@ proc trim_dac::build {} {
     for {set r -1} {$r <= $rows} {incr r} {
         set y [expr {$array_y + ($r + 1) * $pitch_y}]
         for {set c -1} {$c <= $columns} {incr c} {
-            device sg13_lv_pmos $x0($c) $y w 1 l 6 nf 1 topc 1 botc 0
+            draw::place D sg13_lv_pmos $x0($c) $y w 1 l 6 nf 1 topc 1 botc 0 guard 0 viasrc 0 viadrn 0 viagate 0
             set net dummy
             if {$r >= 0 && $r < $rows && $c >= 0 && $c < $columns} {
                 set net [dict get $units $r,$c]
@@ -205,8 +181,8 @@ proc trim_dac::build {} {
     for {set i 0} {$i < 6} {incr i} {
         set n [expr {1 << $i}]
         set width [expr {0.88 * $n + 0.92}]
-        device sg13_lv_pmos $x $row_a w 1 l 0.5 nf $n topc 1 botc 0
-        device sg13_lv_pmos $x $row_b w 1 l 0.5 nf $n topc 1 botc 0
+        draw::place D sg13_lv_pmos $x $row_a w 1 l 0.5 nf $n topc 1 botc 0 guard 0 viasrc 0 viadrn 0 viagate 0
+        draw::place D sg13_lv_pmos $x $row_b w 1 l 0.5 nf $n topc 1 botc 0 guard 0 viasrc 0 viadrn 0 viagate 0
         foreach y [list $row_a $row_b] {
             rect m1 [expr {$x + 0.67}] [expr {$y + 1.45}] [expr {$x + $width - 0.67}] [expr {$y + 1.61}]
         }
@@ -249,8 +225,8 @@ proc trim_dac::build {} {
     for {set i 0} {$i < 6} {incr i} {
         foreach {stage input output} [list 0 t$i tb$i 1 tb$i td$i] {
             set x [expr {3.0 + 5.2 * $i + 2.4 * $stage}]
-            device sg13_lv_pmos $x $inverter_p w 1 l 0.13 nf 1 topc 0 botc 1
-            device sg13_lv_nmos [expr {$x + 0.31}] $inverter_n w 0.5 l 0.13 nf 1 topc 1 botc 0
+            draw::place D sg13_lv_pmos $x $inverter_p w 1 l 0.13 nf 1 topc 0 botc 1 guard 0 viasrc 0 viadrn 0 viagate 0
+            draw::place D sg13_lv_nmos [expr {$x + 0.31}] $inverter_n w 0.5 l 0.13 nf 1 topc 1 botc 0 guard 0 viasrc 0 viadrn 0 viagate 0
             # input
             rect m1 [expr {$x + 0.585}] [expr {$inverter_n + 0.82}] [expr {$x + 0.845}] [expr {$inverter_p + 0.23}]
             rect m1 [expr {$x + 0.585}] [expr {$inverter_n + 1.4}] [expr {$x + 1.9}] [expr {$inverter_n + 1.7}]
@@ -320,7 +296,7 @@ proc trim_dac::build {} {
         121.0 4 8 nd vcmi tail
         127.0 4 8 ampout vr tail
     } {
-        device sg13_lv_pmos $x $pmos_y w $w l $l nf 1 topc 0 botc 1
+        draw::place D sg13_lv_pmos $x $pmos_y w $w l $l nf 1 topc 0 botc 1 guard 0 viasrc 0 viadrn 0 viagate 0
         foreach {xs net} [list [expr {$x + 0.46}] $drain [expr {$x + $l + 0.84}] $source] {
             stack $xs [expr {$pmos_y + 1.0}] 1 2 0.3
             vline m2 $xs [expr {$pmos_y + 1.0}] $bus($net) 0.26
@@ -356,7 +332,7 @@ proc trim_dac::build {} {
         131.0 1 5 4 vbp ampout vr
     } {
         set y [expr {$nmos_top + 1.0 - $w}]
-        device sg13_lv_nmos $x $y w $w l $l nf $nf topc 1 botc 0
+        draw::place D sg13_lv_nmos $x $y w $w l $l nf $nf topc 1 botc 0 guard 0 viasrc 0 viadrn 0 viagate 0
         set pitch [expr {$l + 0.38}]
         for {set k 0} {$k <= $nf} {incr k} {
             set xs [expr {$x + 0.15 + $pitch * $k}]
