@@ -234,7 +234,8 @@ First integrator swing margin short
    The worst point was then no longer the signal but a dip of 0.3 V on one output in the first 15 ns of phase 2.
    The bottom plates step by 0.6 V faster than the op-amp can answer, the summing node follows through Cs1 (to -33 mV), and with only the CMFB capacitors on the output, the output follows the summing node through Ci1.
    The pull-up of a class-A output is its fixed PMOS current, so the falling side takes 30 ns to recover.
-   Fix: the rescaled loop and two 0.3 pF units from each output of the first op-amp to ground, which give 139.8 and 156.4 mV at slow_cold and keep the summing nodes above ground.
+   Fix: the rescaled loop and two 0.3 pF units from each output of the first op-amp to ground, which give 139.8 and 156.4 mV at slow_cold.
+   In a 10 us run of the same deck at slow_cold with 0.5 pF a side, the summing node's dip stopped at +27 mV instead of -33 mV; the 0.6 pF that was built was not run that way.
    ota1_loop keeps 72.9 deg of phase margin and 53.4 deg of common-mode phase margin at worst.
 
 Extracted record too slow

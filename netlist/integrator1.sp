@@ -92,8 +92,8 @@ xcin24 sumn outn cap_cmim w=14.1u l=14.1u
 
 * output load, two units a side
 * At the start of phase 2 the bottom plates step by 0.6 V faster than the op-amp answers, and the
-* outputs follow the summing nodes through Ci1. The load holds the dip of each output and keeps the
-* summing nodes above ground.
+* outputs follow the summing nodes through Ci1. The load holds the dip of each output, which the
+* swing benches see in the x1 margins.
 xclp1 outp vss cap_cmim w=14.1u l=14.1u
 xclp2 outp vss cap_cmim w=14.1u l=14.1u
 xcln1 outn vss cap_cmim w=14.1u l=14.1u
