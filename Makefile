@@ -52,12 +52,20 @@ rules-test:
 	@test -n "$(PYTHON_EXE)" || { echo "PYTHON_EXE must name a Python with the klayout module"; exit 1; }
 	$(PYTHON_EXE) tests/rules_test.py build/rules
 
+.PHONY: sinefit-test
+sinefit-test:
+	tclsh tests/sinefit_test.tcl build/sinefit_test
+
+.PHONY: parameters-test
+parameters-test:
+	tclsh tests/parameters_test.tcl build/parameters_test
+
 # LU.b and wide-line spacing on the drawn first op-amp
 rules: build/layout/ota1.gds
 	@test -n "$(PYTHON_EXE)" || { echo "PYTHON_EXE must name a Python with the klayout module"; exit 1; }
 	$(PYTHON_EXE) layout/rules.py $<
 
-test: cells layout rules-test rules
+test: cells layout rules-test rules sinefit-test parameters-test
 	@echo "open items (signoff/pending):"
 	@cat signoff/pending
 	@status=0; \
@@ -99,3 +107,30 @@ build/crossings/ota1_loop_fixed_rz.%.log: build/crossings/fixed_rz/.built
 # a missed row is a result to record, so the run goes on
 build/crossings/%.log:
 	-signoff sim crossings/alamid.toml $(word 1,$(subst ., ,$*)) --corner $(word 2,$(subst ., ,$*)) --out build/crossings/$* > $@ 2>&1
+
+# calibration logic: self-checking bench and reset test in Icarus, then the stock flow
+LOGIC_DIR := $(if $(SIGNOFF_DIR),$(SIGNOFF_DIR),build/logic)
+LOGIC_FIGURE := ^[a-z_]* = [0-9-][0-9.]*$$
+
+.PHONY: logic-test logic-flow
+logic-test:
+	@mkdir -p $(LOGIC_DIR)
+	iverilog -g2012 -o $(LOGIC_DIR)/cal_logic.vvp -s cal_logic_tb benches/logic/cal_logic_tb.sv rtl/calibration.sv model/alamid.sv
+	iverilog -g2012 -o $(LOGIC_DIR)/cal_reset.vvp -s cal_reset_tb benches/logic/cal_reset_tb.sv rtl/calibration.sv
+	@for bench in cal_logic cal_reset; do \
+	  vvp -n $(LOGIC_DIR)/$$bench.vvp > $(LOGIC_DIR)/$$bench.log 2>&1 || { cat $(LOGIC_DIR)/$$bench.log >&2; exit 1; }; \
+	  grep -v '$(LOGIC_FIGURE)' $(LOGIC_DIR)/$$bench.log >&2; \
+	  grep '$(LOGIC_FIGURE)' $(LOGIC_DIR)/$$bench.log || { echo "$$bench printed no figure" >&2; exit 1; }; \
+	done
+
+logic-flow:
+	tclsh flow/cal_flow.tcl
+
+# datasheet tables and plots from the signoff runs of the last `make test`;
+# RUN names that run in the text, e.g. make datasheet RUN="the CI run of commit 1234abc"
+.PHONY: datasheet
+datasheet:
+	@test -n "$(RUN)" || { echo "RUN must name the run that made the figures"; exit 1; }
+	signoff sim signoff/ota1.toml ota1_loop --schematic --out build/datasheet/ota1_schematic
+	tclsh doc/results.tcl "$(RUN)" build/signoff/alamid build/signoff/ota1 build/datasheet/ota1_schematic
+	tclsh doc/plots.tcl build/signoff/alamid

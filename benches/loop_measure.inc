@@ -81,6 +81,8 @@ let loop = -v(sump, sumn) / v(gatep, gaten)
 let loop_db = db(loop)
 let loop_phase = 180 / pi * cph(loop)
 let gain = db(v(outp, outn) / v(gatep, gaten))
+set wr_singlescale
+wrdata loop.dat loop_db loop_phase
 let ugf = -1
 let phase_at_ugf = -1000
 let gain_low = -1000

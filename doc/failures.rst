@@ -263,3 +263,22 @@ Second op-amp loop bench stopped at slow_cold
    The loop holds the second op-amp's outputs within 0.2 mV of each other, and the comparator that loads them strobes at every rising edge of p1 and hovers before it decides.
    The run failed 1 ns after such an edge, where the comparator's internal nodes moved 0.18 V within the last three steps.
    Fix: the bench forces breakpoints every 0.25 ns for 8 ns after each rising edge of p1, as the whole-modulator benches do after each strobe, and the same run then finishes (107.3 deg of phase margin).
+
+Model read none of its parameters
+   The first model runs with a parameter file stopped with "VVP ERROR: %cmp/u operand width mismatch" and ran away to all ones, because Icarus mishandles a case statement on a string variable against string literals.
+   Fix: the model matches each key with an if chain of string comparisons, and a run with a 12 fF Cs1 reads 68.4 dB against 68.6 dB from kT/C and quantization alone.
+
+Model SNDR scattered with the start state
+   The ideal loop at exactly 1 kHz (fs/2000) fell into repeating patterns that depend on its start state, and its SNDR scattered by 1.2 dB (one sigma) from seed to seed, more than the 1 dB that the noise budget keeps for the scatter of a fitted record.
+   Fix: the model bench uses 65 cycles in 2^17 samples (991.8 Hz) after 1024 clocks of start-up, where the ideal loop scatters by 0.40 dB.
+
+SNDR under 80 dB at fast_hot
+   The model bench reads 79.36 dB at fast_hot, 80.34 dB at tt and 80.83 dB at slow_cold, with the first op-amp's noise estimated from .noise at 234 uV2 white and 214 uV2 flicker in the band at fast_hot, against budget lines of 60 and 30.
+   Quantization (84.85 dB without noise at fast_hot, 2.6e-10 V2) and kT/C of Cs1 (1.59e-10 V2) sit at their budget lines, so the miss is the op-amp's, whose three sizing attempts are the entries under op-amp noise above.
+   A model run at tt with the op-amp's two lines set to 60 and 30 uV2 reads 82.4 to 82.6 dB over three seeds, so the loop, the capacitors and the rest of the model meet the row once the op-amp does.
+   Open, with the op-amp noise, until chopping of the first op-amp has its design review.
+
+Second op-amp slew under its budget line
+   The model's block run reads 3.71 V/us rising and 3.53 V/us falling for the second op-amp's differential output at slow_cold, with its integrator and the comparator as load, against 5 V/us (7.0 at tt, 11.0 at fast_hot).
+   x2 still settles within phase 2 in the model, which takes this figure, and the modulator bench counted 161 ones at slow_cold with no decision against x2 in the last CI run.
+   Open.

@@ -91,7 +91,9 @@ A 256-clock record takes 13.8 to 14.4 minutes, against the 7 minutes of its budg
 
 ## Use
 
-The project needs ngspice, xschem and the IHP SG13G2 kit under `$PDK_ROOT`, and `signoff`, the sign-off command installed on the design machines.
+The project needs ngspice, xschem, Magic, KLayout's Python module (`$PYTHON_EXE`), Icarus Verilog, Yosys, OpenROAD with the stock flow under `$FLOW_HOME`, tclsh with tcllib, and the IHP SG13G2 kit under `$PDK_ROOT`.
+The design machines' image provides all of them. tcllib is also installed from apt by `.ci/run`, and `math::fourier` and `math::linearalgebra` both serve the sine fit, so no package stands in for them.
+It also needs `signoff`, the sign-off command installed on the design machines.
 `signoff` judges the benches against the locked limits in `signoff/alamid.limits.toml`.
 Only SIGNOFF PASS on its last line is signed off. SIGNOFF OPEN means that all that failed is on the list of open items in `signoff/pending`.
 
@@ -103,7 +105,38 @@ Run the tests, as CI does:
 
     make test
 
-`make test` netlists every schematic from source into `build/`, draws and extracts the drawn cells (`make layout`), runs the tests of the layout rule script and then the script on `build/layout/ota1.gds`, prints `signoff/pending`, and runs `signoff run` on both configurations: `signoff/ota1.toml` (kind analog, the first op-amp, with DRC, LVS and its rows on the extracted cells) and `signoff/alamid.toml` (every bench at tt, slow_cold and fast_hot).
+`make test` netlists every schematic from source into `build/`, draws and extracts the drawn cells (`make layout`), runs the tests of the layout rule script and then the script on `build/layout/ota1.gds`, runs the tests of the sine fit and of the model's block measurements, prints `signoff/pending`, and runs `signoff run` on both configurations: `signoff/ota1.toml` (kind analog, the first op-amp, with DRC, LVS and its rows on the extracted cells) and `signoff/alamid.toml` (every bench at tt, slow_cold and fast_hot, the model, the calibration and the calibration logic with its flow).
+
+After `make test`, `make datasheet RUN="..."` rewrites the result tables of the datasheet and its plots from that run. It needs gnuplot (`apt-get install gnuplot-nox`) and rsvg-convert (`apt-get install librsvg2-bin`), which CI does not use.
+
+## Model
+
+`model/alamid.sv` describes the modulator in real numbers for Icarus: the two delaying integrators with their capacitor ratios, the summing-node error from each op-amp's gain against its output, settling in each phase from the loop's unity-gain frequency and the slew rate, the output range of each op-amp, the comparator offset, the first op-amp's offset at each trim code, and noise.
+Noise enters as seeded samples: kT/C of the sampling capacitors, the op-amps' white noise through their closed-loop bandwidth, and their flicker noise from a bank of first-order sections an octave apart.
+The op-amp noise densities come from .noise, so every noise figure of the model is an estimate.
+
+The `model` bench (`model/bench.tcl`) takes every parameter from block simulations of the same cells at the same corner, run by `model/parameters.tcl` with the decks in `model/blocks/` on the cells that signoff supplies, and writes them into its run folder.
+It then runs the model on a -6 dBFS sine of 65 cycles in 2^17 samples (991.8 Hz) after 1024 clocks of start-up, with and without noise, and measures SNDR, SFDR, SNR and THD in fs/256 with the sine fit.
+It also runs the model and the transistor modulator over the same 256-clock record at +0.2 V from reset and prints the difference in ones.
+
+The `calibration` bench (`model/calibration.tcl`) measures the first op-amp's offset at all 64 codes on transistors, with both loops closed at DC, for each corner and mismatch sample, fails a sample whose output common mode leaves VCMO by more than 50 mV, and runs the calibration logic on the model with that table.
+
+## Sine fit
+
+`model/sinefit.tcl` measures SNDR and SFDR of a bit record.
+It windows the record with a four-term Nuttall window, transforms it with `math::fourier::dft`, fits the sine, the DC and the harmonics 2 to 5 by weighted least squares on the bins in the band (`math::linearalgebra`), and takes the residual in the band as noise and distortion.
+A bin cut by the band edge counts by the part of it inside the band.
+
+    tclsh model/sinefit.tcl -fs 2e6 -fin 991.8212890625 -band 7812.5 -skip 1024 bits.txt
+
+`make sinefit-test` runs `tests/sinefit_test.tcl`: known tones and noise within 0.001 dB of their construction, unequal spurs in both orders, tones just inside and just outside the band, the bit path through an ideal second-order loop, and missing, empty and garbled records, which must fail.
+
+## Calibration logic
+
+`rtl/calibration.sv` holds the start-up calibration (ports clk, rst_n, bitstream, trim[5:0], cal and done; the modulator's bit is called bitstream, since bit is a SystemVerilog keyword).
+Reset takes hold at once and is released through two flip-flops, so the 64-clock wait starts two clocks after rst_n rises and done rises 49,314 clocks after it.
+`benches/logic/cal_logic_tb.sv` checks it around the model (the `cal_logic` bench) and `benches/logic/cal_reset_tb.sv` counts unknown outputs after reset.
+`flow/cal_flow.tcl` takes it through the stock OpenROAD flow for ihp-sg13g2 in the bench's run folder and times the routed design at the slow and fast Liberty corners with a 5 % derate (the `cal_flow` bench).
 
 ## Drawn cells
 
@@ -145,9 +178,12 @@ The script exits with 1 when a figure misses its limit, and with 2 when the GDS 
 |---|---|
 | cells/ | leaf cells: xschem schematics and symbols, typed out by `cells/NAME.tcl` (`make schematics`) except the hand-drawn tgate |
 | netlist/ | the levels above, hand-written SPICE (ota1, ota2, integrator1, integrator2, modulator) |
-| benches/ | ngspice testbenches named by the locked rows and by the project's own rows in `signoff/alamid.toml`, and benches/blocks/ for each leaf cell |
+| benches/ | ngspice testbenches named by the locked rows and by the project's own rows in `signoff/alamid.toml`, benches/blocks/ for each leaf cell, and benches/logic/ for the calibration logic |
 | signoff/ | sign-off configurations (alamid, ota1), the locked limits and the list of open items |
 | crossings/ | the configuration of the crossings outside CI, the fixed-rppd variant of the nulling resistor and the report script |
 | layout/ | the Magic scripts of the drawn cells, the rppd marks, the finger merge, the picture, and the script that measures LU.b and the spacing beside wide lines on a drawn GDS |
-| tests/ | planted faults (tests/faults/), test inputs (tests/cases/) and the tests of layout/rules.py |
-| doc/ | design review, design failures, crossings (written by `make crossings`) |
+| model/ | the real-number model, its testbenches, the block decks and scripts of the model and calibration benches, and the sine fit |
+| rtl/ | the calibration logic |
+| flow/ | the flow script of the calibration logic and its configuration |
+| tests/ | planted faults (tests/faults/), test inputs (tests/cases/) and the tests of layout/rules.py, of the sine fit and of the model's block measurements |
+| doc/ | datasheet with its plots and the scripts that write them, design review, design failures, crossings (written by `make crossings`) |
