@@ -34,12 +34,13 @@ Printed figures that no locked row holds are marked as printed.
      - medium
      - The unit current is a fixed voltage over an rppd resistor, the LSB is 0.5 to 0.6 mV at every corner, and the search keeps a bit at 4098 ones or fewer.
      - trim bench prints lsb_mv at every corner, held by the project's row trim_lsb (open at slow_cold, 0.670 mV).
-       The calibration rows and the logic bench are not built yet and stand in signoff/pending.
+       The calibration bench runs the search on the model with offsets measured at all 64 codes on transistors, at every corner and for 20 seeds at each (offset_after_calibration and its mismatch row), and the cal_logic bench checks counts of exactly 4098 and 4099.
    * - 4
      - At fast_hot the MIM is 10% low, so kT/C of a 1 pF sampling capacitor and the quantization noise leave less than 1 dB for everything else.
      - medium
      - Cs1 is 1.2 pF and Ci1 is 4.8 pF, the band is fs/256, and distortion has its own line in the noise budget.
-     - The model bench is not built yet and stands in signoff/pending.
+     - The model bench prints each line of the noise budget beside sndr_db at every corner.
+       The sndr row misses at fast_hot (79.36 dB), open with the op-amp noise of case 22.
    * - 5
      - Cd2 reset to VCMO on both plates brings common-mode charge into the second summing node every clock and leaves the second op-amp's tail 0.15 V at slow_cold.
      - medium
@@ -61,19 +62,19 @@ Printed figures that no locked row holds are marked as printed.
      - The schematic configuration alone runs no DRC, LVS or extraction, so the extracted rows and a layout fault have nothing to run on.
      - medium
      - ota1 gets its layout key and a configuration of kind analog once it is drawn.
-     - The layout of ota1 is not drawn yet and stands in signoff/pending.
+     - signoff/ota1.toml runs DRC, LVS and extraction of ota, cmfb, trim_dac, bias and ota1, and signoff/alamid.toml simulates their extracted netlists.
    * - 9
      - The sign of the trim is not fixed by the rows: a reversed DAC reads the same range, and a calibration that adds the measured table in the model would hide it, while the real loop walks away from zero.
      - high
      - A higher code gives more ones: the DAC steers the weighted currents into the first-stage node that raises the positive output.
      - The trim bench reads the offset as the modulator sees it (inverting input above the non-inverting one), so a reversed DAC makes both range rows negative and fails them.
        The trim_direction bench runs the whole modulator with cal asserted and +0.2 V applied at codes 0 and 63, and the project's own rows hold both counts within 118 to 138 ones and the code-63 count above the code-0 count.
-       At fast_hot it counts 119 and 129 ones; the tt and slow_cold runs stop in ngspice and stand in signoff/pending.
+       The planted fault trim_outputs_swapped reverses the DAC in the netlist and the layout alike, and the calibration bench fails it at every corner.
    * - 10
      - A DC offset bench leaves the switched-capacitor CMFB open, so both outputs can rail and the summing nodes read a false zero for every code and seed.
      - high
      - The trim bench settles the op-amp in a clocked transient with its CMFB running, then closes both loops at DC with the ties of the loop benches, and fails when the output common mode at any code is more than 50 mV from VCMO.
-     - trim bench (printed out_cm_mv). The calibration bench is not built yet and stands in signoff/pending.
+     - trim bench (printed out_cm_mv). The calibration bench fails a sample whose output common mode is more than 50 mV from VCMO at any code (printed cm_error_mv).
    * - 11
      - A start-up bench that ramps the supply kicks the bias out of its zero-current state through the PMOS gate capacitance, so it passes with a dead start-up device.
      - medium
@@ -165,4 +166,9 @@ The fixes and figures in this table come from schematic runs of the named benche
      - A DC input swings less than the sine it stands for, and the negative side was never driven.
      - medium
      - Swing benches at +0.4 V and -0.4 V with 80 mV (x1) and 150 mV (x2) to spare.
-     - The swing rows of case 18. The sine's own peaks come with the model.
+     - The swing rows of case 18, and the model bench's rows sine_x1_margin and sine_x2_margin on the peaks of the -6 dBFS sine against the ranges of its block runs.
+   * - 24
+     - The noise budget keeps 1 dB of the 80 dB row for the scatter of a fitted record, taken as about 0.3 dB, but an ideal loop driven at exactly 1 kHz (fs/2000) falls into patterns that depend on its start state and scatters by 1.2 dB (one sigma), and by 0.5 to 0.85 dB at 65536 samples at other frequencies.
+     - medium
+     - The model bench drives 65 cycles in 2^17 samples (991.8 Hz) after 1024 clocks of start-up, where the ideal loop scatters by 0.40 dB.
+     - The bit-path case of the sine-fit tests holds the ideal loop at this record within 84 to 86 dB, and the model bench prints sqnr_db beside sndr_db at every corner (printed).

@@ -26,15 +26,11 @@ module alamid_model (
   real cd2 = 0.3e-12;
   real ci2 = 1.2e-12;
 
-  // op-amps: gain against differential output, loop bandwidth, slew, output range
-  real gain1_out [0:TABLE_SIZE-1];
-  real gain1_value [0:TABLE_SIZE-1];
-  real error1 [0:TABLE_SIZE-1];
-  integer gain1_points = 0;
-  real gain2_out [0:TABLE_SIZE-1];
-  real gain2_value [0:TABLE_SIZE-1];
-  real error2 [0:TABLE_SIZE-1];
-  integer gain2_points = 0;
+  // op-amps 1 and 2: gain against differential output, and the summing-node error
+  real gain_out [1:2][0:TABLE_SIZE-1];
+  real gain [1:2][0:TABLE_SIZE-1];
+  real error [1:2][0:TABLE_SIZE-1];
+  integer gain_points [1:2];
   real ugf1 = 0.0;
   real ugf2 = 0.0;
   real slew1 = 0.0;
@@ -71,8 +67,7 @@ module alamid_model (
   integer decision;
 
   // one pole an octave for each op-amp's 1/f noise
-  real flicker1_state [0:FLICKER_POLES-1];
-  real flicker2_state [0:FLICKER_POLES-1];
+  real flicker_state [1:2][0:FLICKER_POLES-1];
   real flicker_pole [0:FLICKER_POLES-1];
   real flicker_weight [0:FLICKER_POLES-1];
 
@@ -84,41 +79,31 @@ module alamid_model (
   endfunction
 
   // summing-node error of an op-amp, the integral of 1/A over its output
-  function automatic real error_at(input real out, input integer which);
-    integer i, points;
+  function automatic real error_at(input real out, input integer stage);
+    integer i, last;
     real span;
-    points = (which == 1) ? gain1_points : gain2_points;
-    if (points == 0)
+    last = gain_points[stage] - 1;
+    if (last < 0)
       return 0.0;
-    if (which == 1) begin
-      if (out <= gain1_out[0])
-        return error1[0] + (out - gain1_out[0]) / gain1_value[0];
-      for (i = 1; i < points; i++)
-        if (out <= gain1_out[i]) begin
-          span = (out - gain1_out[i-1]) / (gain1_out[i] - gain1_out[i-1]);
-          return error1[i-1] + span * (error1[i] - error1[i-1]);
-        end
-      return error1[points-1] + (out - gain1_out[points-1]) / gain1_value[points-1];
-    end
-    if (out <= gain2_out[0])
-      return error2[0] + (out - gain2_out[0]) / gain2_value[0];
-    for (i = 1; i < points; i++)
-      if (out <= gain2_out[i]) begin
-        span = (out - gain2_out[i-1]) / (gain2_out[i] - gain2_out[i-1]);
-        return error2[i-1] + span * (error2[i] - error2[i-1]);
+    if (out <= gain_out[stage][0])
+      return error[stage][0] + (out - gain_out[stage][0]) / gain[stage][0];
+    for (i = 1; i <= last; i++)
+      if (out <= gain_out[stage][i]) begin
+        span = (out - gain_out[stage][i-1]) / (gain_out[stage][i] - gain_out[stage][i-1]);
+        return error[stage][i-1] + span * (error[stage][i] - error[stage][i-1]);
       end
-    return error2[points-1] + (out - gain2_out[points-1]) / gain2_value[points-1];
+    return error[stage][last] + (out - gain_out[stage][last]) / gain[stage][last];
   endfunction
 
   // Charge on the summing node: Ci (x' - x) = Cs u - (Cs + Ci) e(x') + Ci e(x), with the
   // node error e from the gain table. A few fixed-point passes converge, since e is small.
   function automatic real transfer(input real start, input real charge, input real feedback,
-                                   input integer which);
+                                   input integer stage);
     real target;
     integer pass;
     target = start + charge;
     for (pass = 0; pass < 4; pass++)
-      target = start + charge + error_at(start, which) - (1.0 + feedback) * error_at(target, which);
+      target = start + charge + error_at(start, stage) - (1.0 + feedback) * error_at(target, stage);
     return target;
   endfunction
 
@@ -146,26 +131,20 @@ module alamid_model (
     return value;
   endfunction
 
-  function automatic real flicker_sample(input integer which);
+  function automatic real flicker_sample(input integer stage);
     real total;
     integer i;
     total = 0.0;
     for (i = 0; i < FLICKER_POLES; i++) begin
-      if (which == 1) begin
-        flicker1_state[i] = flicker_pole[i] * flicker1_state[i]
-          + $sqrt(1.0 - flicker_pole[i] * flicker_pole[i]) * flicker_weight[i] * gaussian();
-        total += flicker1_state[i];
-      end else begin
-        flicker2_state[i] = flicker_pole[i] * flicker2_state[i]
-          + $sqrt(1.0 - flicker_pole[i] * flicker_pole[i]) * flicker_weight[i] * gaussian();
-        total += flicker2_state[i];
-      end
+      flicker_state[stage][i] = flicker_pole[i] * flicker_state[stage][i]
+        + $sqrt(1.0 - flicker_pole[i] * flicker_pole[i]) * flicker_weight[i] * gaussian();
+      total += flicker_state[stage][i];
     end
     return total;
   endfunction
 
   task automatic read_parameters(input string path);
-    integer fd, count, code;
+    integer fd, count, code, stage;
     string line, key;
     real first, second;
     fd = $fopen(path, "r");
@@ -204,23 +183,15 @@ module alamid_model (
       else if (key == "slew1_neg") slew1 = (slew1 == 0.0 || first < slew1) ? first : slew1;
       else if (key == "slew2_pos") slew2 = (slew2 == 0.0 || first < slew2) ? first : slew2;
       else if (key == "slew2_neg") slew2 = (slew2 == 0.0 || first < slew2) ? first : slew2;
-      else if (key == "gain1") begin
-        if (count != 3 || gain1_points >= TABLE_SIZE) begin
+      else if (key == "gain1" || key == "gain2") begin
+        stage = (key == "gain1") ? 1 : 2;
+        if (count != 3 || gain_points[stage] >= TABLE_SIZE) begin
           $display("model: bad line in %s: %s", path, line);
           $fatal(1);
         end
-        gain1_out[gain1_points] = first;
-        gain1_value[gain1_points] = second;
-        gain1_points++;
-      end
-      else if (key == "gain2") begin
-        if (count != 3 || gain2_points >= TABLE_SIZE) begin
-          $display("model: bad line in %s: %s", path, line);
-          $fatal(1);
-        end
-        gain2_out[gain2_points] = first;
-        gain2_value[gain2_points] = second;
-        gain2_points++;
+        gain_out[stage][gain_points[stage]] = first;
+        gain[stage][gain_points[stage]] = second;
+        gain_points[stage]++;
       end
       else if (key == "offset") begin
         code = $rtoi(first);
@@ -235,35 +206,22 @@ module alamid_model (
   endtask
 
   // trapezoidal integral of 1/A, zero at zero output
-  task automatic build_error_table(input integer which);
-    integer i, points;
+  task automatic build_error_table(input integer stage);
+    integer i;
     real shift;
-    points = (which == 1) ? gain1_points : gain2_points;
-    if (points == 0)
+    if (gain_points[stage] == 0)
       return;
-    for (i = 0; i < points; i++) begin
-      if (which == 1) begin
-        if (gain1_value[i] <= 0.0 || (i > 0 && gain1_out[i] <= gain1_out[i-1])) begin
-          $display("model: gain1 table must rise in output with positive gain");
-          $fatal(1);
-        end
-        error1[i] = (i == 0) ? 0.0 : error1[i-1]
-          + 0.5 * (gain1_out[i] - gain1_out[i-1]) * (1.0 / gain1_value[i] + 1.0 / gain1_value[i-1]);
-      end else begin
-        if (gain2_value[i] <= 0.0 || (i > 0 && gain2_out[i] <= gain2_out[i-1])) begin
-          $display("model: gain2 table must rise in output with positive gain");
-          $fatal(1);
-        end
-        error2[i] = (i == 0) ? 0.0 : error2[i-1]
-          + 0.5 * (gain2_out[i] - gain2_out[i-1]) * (1.0 / gain2_value[i] + 1.0 / gain2_value[i-1]);
+    for (i = 0; i < gain_points[stage]; i++) begin
+      if (gain[stage][i] <= 0.0 || (i > 0 && gain_out[stage][i] <= gain_out[stage][i-1])) begin
+        $display("model: gain%0d table must rise in output with positive gain", stage);
+        $fatal(1);
       end
+      error[stage][i] = (i == 0) ? 0.0 : error[stage][i-1] + 0.5 * (gain_out[stage][i] - gain_out[stage][i-1])
+        * (1.0 / gain[stage][i] + 1.0 / gain[stage][i-1]);
     end
-    shift = error_at(0.0, which);
-    for (i = 0; i < points; i++)
-      if (which == 1)
-        error1[i] -= shift;
-      else
-        error2[i] -= shift;
+    shift = error_at(0.0, stage);
+    for (i = 0; i < gain_points[stage]; i++)
+      error[stage][i] -= shift;
   endtask
 
   // First-order sections an octave apart from 10 Hz to 330 kHz, each of power c pi/2, so that
@@ -280,8 +238,8 @@ module alamid_model (
     end
     for (i = 0; i < FLICKER_POLES; i++) begin
       flicker_weight[i] = $sqrt((1.0 / frequency) / sum * PI / 2.0);
-      flicker1_state[i] = 0.0;
-      flicker2_state[i] = 0.0;
+      flicker_state[1][i] = 0.0;
+      flicker_state[2][i] = 0.0;
     end
   endtask
 
@@ -291,6 +249,8 @@ module alamid_model (
   initial begin
     for (i = 0; i < 64; i++)
       offset[i] = 0.0;
+    gain_points[1] = 0;
+    gain_points[2] = 0;
     if ($value$plusargs("params=%s", path))
       read_parameters(path);
     if ($value$plusargs("seed=%d", seed))

@@ -7,21 +7,7 @@ set scratch [file normalize [expr {[llength $argv] ? [lindex $argv 0] : [file jo
 file mkdir $scratch
 source [file join $root model measure.tcl]
 
-set passed 0
-set failed 0
-
-# reporting
-
-proc result {name problems details} {
-    global passed failed
-    if {[llength $problems]} {
-        incr failed
-        puts "FAIL $name: [join $problems {; }]"
-    } else {
-        incr passed
-        puts "ok   $name: $details"
-    }
-}
+source [file join $here report.tcl]
 
 proc shown {value} {
     if {[string is double -strict $value]} {
@@ -390,5 +376,4 @@ must_fail number_missing {measure::number $results range_low}
 must_fail number_garbled {measure::number $results beta}
 must_fail number_outside {measure::number $results ugf {1e6 10e6}}
 
-puts "parameters: $passed passed, $failed failed"
-exit [expr {$failed ? 1 : 0}]
+summary parameters

@@ -13,21 +13,7 @@ set pi 3.14159265358979323846
 set fs 2e6
 set band 7812.5
 set length 65536
-set passed 0
-set failed 0
-
-# reporting
-
-proc result {name problems details} {
-    global passed failed
-    if {[llength $problems]} {
-        incr failed
-        puts "FAIL $name: [join $problems {; }]"
-    } else {
-        incr passed
-        puts "ok   $name: $details"
-    }
-}
+source [file join $here report.tcl]
 
 proc near {problems_var label value expected tolerance} {
     upvar 1 $problems_var problems
@@ -385,5 +371,4 @@ must_fail short_record "too short" -fs $fs -fin 1000 -band $band [file join $scr
 write_lines [file join $scratch idle.txt] [modulator $length 1000.0 0.0 22]
 must_fail idle_record "no signal" -fs $fs -fin 1000 -band $band [file join $scratch idle.txt]
 
-puts "sinefit: $passed passed, $failed failed"
-exit [expr {$failed ? 1 : 0}]
+summary sinefit
