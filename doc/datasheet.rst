@@ -224,6 +224,612 @@ Every row of the specification and of the project, at each corner that signoff r
 Status is signoff's own verdict. Rows still missed stand in the project's list of open items with their reasons.
 
 .. results begin
+
+The tables below are written by doc/results.tcl from the CI run of commit 4288d7f on a clean clone (2026-12-26).
+A range gives the least and greatest of the mismatch samples, with their count in parentheses.
+
+.. list-table::
+   :header-rows: 1
+
+   * - row
+     - limit
+     - source
+     - tt
+     - slow_cold
+     - fast_hot
+     - status
+   * - ones density, +0.2 V differential input, 256 clocks, whole modulator on transistors
+     - at least 0.605, at most 0.645
+     - mixed
+     - 0.625
+     - 
+     - 
+     - met on the schematic
+   * - ones density, +0.2 V differential input, 256 clocks, whole modulator on transistors
+     - at least 0.605, at most 0.645
+     - mixed
+     - 0.625
+     - 0.629
+     - 0.625
+     - met on the schematic
+   * - supply power of the whole modulator over the 256-clock record, on transistors
+     - at most 0.65 mW
+     - mixed
+     - 0.322
+     - 
+     - 
+     - met on the schematic
+   * - first op-amp open-loop differential DC gain, extracted
+     - at least 60 dB
+     - layout
+     - 68.9
+     - 70.3
+     - 66.6
+     - met
+   * - first op-amp differential loop phase margin with the integrator load, extracted
+     - at least 55 deg
+     - layout
+     - 74.6
+     - 78.4
+     - 71.1
+     - met
+   * - first op-amp common-mode feedback loop phase margin
+     - at least 45 deg
+     - layout
+     - 57.5
+     - 53.2
+     - 56.5
+     - met
+   * - second op-amp differential loop phase margin with its integrator load
+     - at least 55 deg
+     - mixed
+     - 100.8
+     - 107.2
+     - 100.5
+     - met on the schematic
+   * - second op-amp common-mode feedback loop phase margin
+     - at least 45 deg
+     - mixed
+     - 72.8
+     - 68.8
+     - 71.8
+     - met on the schematic
+   * - bias and both op-amps settled, from the end of a 10 us supply ramp from 0 V with reset released 2 us after it
+     - at most 20 us
+     - mixed
+     - 0.94
+     - 0.94
+     - 0.94
+     - met on the schematic
+   * - input-referred offset shift from the mid code to the top code, on transistors
+     - at least 15 mV
+     - layout
+     - 17.7
+     - 19.8
+     - 16.5
+     - met
+   * - input-referred offset shift from the bottom code to the mid code, on transistors
+     - at least 15 mV
+     - layout
+     - 18.2
+     - 20.4
+     - 17
+     - met
+   * - input offset after the start-up calibration, model with transistor-measured offsets
+     - at least -1.0, at most 1.0 mV
+     - model, offsets from the layout
+     - 0.283
+     - 0.314
+     - 0.265
+     - met
+   * - input offset after the start-up calibration over mismatch
+     - at least -1.0, at most 1.0 mV
+     - model, offsets from the layout
+     - -0.138 to 0.573 (20)
+     - -0.163 to 0.426 (20)
+     - -0.0457 to 0.44 (20)
+     - met
+   * - SNDR, -6 dBFS 1 kHz sine, OSR 128, on the model; noise from .noise, an estimate
+     - at least 80 dB
+     - model
+     - 80.3
+     - 81.2
+     - 79.4
+     - missed on the schematic
+   * - SNDR stretch, on the model
+     - at least 86 dB (stretch)
+     - model
+     - 80.3
+     - 81.2
+     - 79.4
+     - missed on the schematic (stretch)
+   * - SFDR stretch, on the model
+     - at least 92 dB (stretch)
+     - model
+     - 90.8
+     - 91.8
+     - 89.7
+     - missed on the schematic (stretch)
+   * - model minus transistors, ones over the same 256-clock record
+     - at least -3, at most 3 ones
+     - model
+     - 1
+     - -1
+     - 0
+     - met on the schematic
+   * - self-checking bench of the calibration logic around the model
+     - at most 0
+     - logic, Icarus
+     - 0
+     - 
+     - 
+     - met
+   * - unknown outputs after reset in Icarus
+     - at most 0
+     - logic, Icarus
+     - 0
+     - 
+     - 
+     - met
+   * - calibration logic setup slack at the slow corner, 5% derate, routed
+     - at least 0 ns
+     - logic, routed
+     - 446.7
+     - 
+     - 
+     - met
+   * - calibration logic hold slack at the slow corner, 5% derate, routed
+     - at least 0 ns
+     - logic, routed
+     - 0.587
+     - 
+     - 
+     - met
+   * - calibration logic setup slack at the fast corner, 5% derate, routed
+     - at least 0 ns
+     - logic, routed
+     - 448.6
+     - 
+     - 
+     - met
+   * - calibration logic hold slack at the fast corner, 5% derate, routed
+     - at least 0 ns
+     - logic, routed
+     - 0.174
+     - 
+     - 
+     - met
+   * - calibration logic: violations left after detailed routing
+     - at most 0
+     - logic, routed
+     - 0
+     - 
+     - 
+     - met
+   * - ones of 256 at code 0 with cal asserted and +0.2 V applied, whole modulator on transistors
+     - at least 118, at most 138 ones
+     - mixed
+     - 124.0
+     - 
+     - 
+     - met on the schematic
+   * - ones of 256 at code 63 with cal asserted and +0.2 V applied, whole modulator on transistors
+     - at least 118, at most 138 ones
+     - mixed
+     - 130.0
+     - 
+     - 
+     - met on the schematic
+   * - decisions whose bit disagrees with the sign of x2 at the strobe while |x2| is at least 1 mV, +0.2 V record
+     - at most 0
+     - mixed
+     - 0
+     - 0
+     - 0
+     - met on the schematic
+   * - first op-amp output common mode less VCMO, late in reset
+     - at least -50, at most 50 mV
+     - mixed
+     - -1.6
+     - 1.51
+     - -4.78
+     - met on the schematic
+   * - second op-amp output common mode less VCMO, late in reset
+     - at least -50, at most 50 mV
+     - mixed
+     - -1.95
+     - 0.808
+     - -3.92
+     - met on the schematic
+   * - clocks after release until the first summing-node common mode stays within 10 mV of VCMI
+     - at most 2 clocks
+     - mixed
+     - 1
+     - 1
+     - 1
+     - met on the schematic
+   * - clocks after release until the second summing-node common mode stays within 10 mV of VCMI
+     - at most 2 clocks
+     - mixed
+     - 1
+     - 1
+     - 1
+     - met on the schematic
+   * - first op-amp output common mode less VCMO, late in reset after the supply ramp
+     - at least -50, at most 50 mV
+     - mixed
+     - -2.87
+     - -0.148
+     - -5.78
+     - met on the schematic
+   * - second op-amp output common mode less VCMO, late in reset after the supply ramp
+     - at least -50, at most 50 mV
+     - mixed
+     - -3.23
+     - -0.372
+     - -4.92
+     - met on the schematic
+   * - clocks after release until the first summing-node common mode stays within 10 mV of VCMI, after the supply ramp
+     - at most 2 clocks
+     - mixed
+     - 1
+     - 1
+     - 1
+     - met on the schematic
+   * - clocks after release until the second summing-node common mode stays within 10 mV of VCMI, after the supply ramp
+     - at most 2 clocks
+     - mixed
+     - 1
+     - 1
+     - 1
+     - met on the schematic
+   * - ones density at +0.4 V differential input, 256 clocks
+     - at least 0.73, at most 0.77
+     - mixed
+     - 
+     - 0.75
+     - 
+     - met on the schematic
+   * - ones density at -0.4 V differential input, 256 clocks
+     - at least 0.23, at most 0.27
+     - mixed
+     - 
+     - 0.25
+     - 
+     - met on the schematic
+   * - raw margin of the first op-amp outputs to the saturation limits of their output devices, +0.4 V record; the 80 mV are the room that the -6 dBFS sine needs beyond a DC input
+     - at least 80 mV
+     - mixed
+     - 
+     - 149.6
+     - 
+     - met on the schematic
+   * - raw margin of the first op-amp outputs to the saturation limits of their output devices, -0.4 V record; the 80 mV are the room that the -6 dBFS sine needs beyond a DC input
+     - at least 80 mV
+     - mixed
+     - 
+     - 165.7
+     - 
+     - met on the schematic
+   * - raw margin of the second op-amp outputs to the saturation limits of their output devices, +0.4 V record; the 150 mV are the room that the -6 dBFS sine needs beyond a DC input
+     - at least 150 mV
+     - mixed
+     - 
+     - 189.9
+     - 
+     - met on the schematic
+   * - raw margin of the second op-amp outputs to the saturation limits of their output devices, -0.4 V record; the 150 mV are the room that the -6 dBFS sine needs beyond a DC input
+     - at least 150 mV
+     - mixed
+     - 
+     - 214.4
+     - 
+     - met on the schematic
+   * - first op-amp DC gain budget
+     - at least 66 dB
+     - layout
+     - 68.9
+     - 70.3
+     - 66.6
+     - met
+   * - Vds - Vdsat of the first-stage loads of the first op-amp
+     - at least 100 mV
+     - layout
+     - 272.5
+     - 355.2
+     - 173.3
+     - met
+   * - Vds - Vdsat of the first-stage loads of the second op-amp
+     - at least 100 mV
+     - mixed
+     - 246.0
+     - 335.6
+     - 134.9
+     - met on the schematic
+   * - first op-amp loop unity-gain frequency with the integrator load
+     - at least 10 MHz
+     - layout
+     - 15.4
+     - 11.8
+     - 19.1
+     - met
+   * - trim step referred to the modulator input
+     - at least 0.5, at most 0.6 mV
+     - layout
+     - 0.57
+     - 0.639
+     - 0.532
+     - missed
+   * - bias settled from its zero-current state on a steady supply
+     - at most 10 us
+     - layout
+     - 0.154
+     - 0.165
+     - 0.149
+     - met
+   * - bias settled from the start of a 10 us supply ramp
+     - at most 20 us
+     - layout
+     - 8.68
+     - 8.96
+     - 8.32
+     - met
+   * - output common-mode reference
+     - at least 590, at most 610 mV
+     - schematic
+     - 600.0
+     - 600.0
+     - 600.0
+     - met on the schematic
+   * - input common-mode reference
+     - at least 290, at most 310 mV
+     - schematic
+     - 300.1
+     - 300.1
+     - 300.1
+     - met on the schematic
+   * - worst differential non-linearity of the trim DAC over 64 codes
+     - at most 0.5 LSB
+     - layout
+     - 4.12e-05
+     - 1.97e-06
+     - 7.88e-06
+     - met on the schematic
+   * - reference switch on-resistance at 0.2 and 1.0 V
+     - at most 2000 ohm
+     - schematic
+     - 694.3
+     - 768.3
+     - 598.4
+     - met on the schematic
+   * - input and VCMO switch on-resistance over 0.2 to 1.0 V
+     - at most 2000 ohm
+     - schematic
+     - 542.3
+     - 9595.8
+     - 194.7
+     - missed on the schematic
+   * - comparator decision time for 1 mV
+     - at most 20 ns
+     - schematic
+     - 0.898
+     - 1.45
+     - 0.683
+     - met on the schematic
+   * - wrong decisions for +-1 mV
+     - at most 0
+     - schematic
+     - 0
+     - 0
+     - 0
+     - met on the schematic
+   * - gap between phase 1 and phase 2
+     - at least 3 ns
+     - schematic
+     - 5.68
+     - 7.99
+     - 4.7
+     - met on the schematic
+   * - phase 1 to delayed phase 1 falling edge
+     - at least 1 ns
+     - schematic
+     - 2.65
+     - 3.77
+     - 2.18
+     - met on the schematic
+   * - phase 2 to delayed phase 2 falling edge
+     - at least 1 ns
+     - schematic
+     - 2.67
+     - 3.79
+     - 2.19
+     - met on the schematic
+   * - active part of phase 1
+     - at least 230 ns
+     - schematic
+     - 244.2
+     - 241.9
+     - 245.3
+     - met on the schematic
+   * - active part of phase 2
+     - at least 230 ns
+     - schematic
+     - 244.4
+     - 242.1
+     - 245.3
+     - met on the schematic
+   * - comparator input offset over mismatch, a tenth of the x2 swing at most
+     - at least -25, at most 25 mV
+     - schematic
+     - -9.02 to 9.34 (20)
+     - 
+     - 
+     - met on the schematic
+   * - worst differential non-linearity of the trim DAC over 64 codes, over mismatch
+     - at most 0.5 LSB
+     - layout
+     - 0.04 to 0.243 (20)
+     - 0.0472 to 0.292 (20)
+     - 0.0332 to 0.195 (20)
+     - met on the schematic
+   * - room left at the nearer end of the trim range once the offset is trimmed out, over mismatch
+     - at least 3 mV
+     - layout
+     - 15.9 to 18.1 (20)
+     - 17.6 to 20.7 (20)
+     - 15 to 16.9 (20)
+     - met
+   * - first op-amp input offset at the mid code, one sigma over mismatch
+     - at most 2.5 mV (sigma)
+     - layout
+     - 
+     - 
+     - 0.936 (worst, sigma of 20 samples)
+     - met
+   * - first op-amp white noise sampled in both phases, in the band, input-referred, differential (0.6e-10 V2 line of the noise budget)
+     - at most 60 uV2
+     - layout
+     - 200.1
+     - 141.5
+     - 287.3
+     - missed
+   * - first op-amp flicker noise from 30 Hz to fs/256, input-referred, differential (0.3e-10 V2 line of the noise budget)
+     - at most 30 uV2
+     - layout
+     - 160.7
+     - 127.3
+     - 208.7
+     - missed
+   * - first op-amp output common mode minus VCMO, settled in the clocked loop with the switched-capacitor CMFB
+     - at least -5, at most 5 mV
+     - layout
+     - 0.674
+     - 2.91
+     - -2.37
+     - met
+   * - second op-amp output common mode minus VCMO, settled in the clocked loop with the switched-capacitor CMFB
+     - at least -5, at most 5 mV
+     - mixed
+     - 0.295
+     - 2.31
+     - -1.52
+     - met on the schematic
+   * - Vds - Vdsat of the second-stage drivers of the first op-amp
+     - at least 50 mV
+     - layout
+     - 90.9
+     - 91.8
+     - 123.8
+     - met
+   * - Vds - Vdsat of the second-stage drivers of the second op-amp
+     - at least 50 mV
+     - mixed
+     - 60.8
+     - 70.3
+     - 76.1
+     - met on the schematic
+   * - first op-amp Ron of the nulling device times gm of the driver, design value 2
+     - at least 1.8, at most 2.2
+     - layout
+     - 2.18
+     - 2.11
+     - 2.17
+     - met
+   * - second op-amp Ron of the nulling device times gm of the driver, design value 2
+     - at least 1.8, at most 2.2
+     - mixed
+     - 2.18
+     - 2.09
+     - 2.18
+     - met on the schematic
+   * - first op-amp supply current with its CMFB, Rz replica and both trim DACs
+     - at most 200 uA
+     - layout
+     - 164.0
+     - 
+     - 
+     - met
+   * - second op-amp supply current with its CMFB and Rz replica
+     - at most 120 uA
+     - mixed
+     - 90.8
+     - 
+     - 
+     - met on the schematic
+   * - SNDR, -6 dBFS sine, OSR 128, on the model, against the 81.0 dB total of the noise budget
+     - at least 81 dB
+     - model
+     - 80.3
+     - 81.2
+     - 79.4
+     - missed on the schematic
+   * - first op-amp output range left at the peaks of x1 on the -6 dBFS sine, model with the range that its block run measured
+     - at least 0 mV
+     - model
+     - 135.8
+     - 193.6
+     - 13
+     - met on the schematic
+   * - second op-amp output range left at the peaks of x2 on the -6 dBFS sine, model with the range that its block run measured
+     - at least 0 mV
+     - model
+     - 130.5
+     - 176.2
+     - 22.1
+     - met on the schematic
+   * - first op-amp differential output slew in phase 2 with its integrator load, the slower direction
+     - at least 5 V/us
+     - model
+     - 10.1
+     - 5.08
+     - 18.7
+     - met on the schematic
+   * - second op-amp differential output slew in phase 2 with its integrator load and the comparator, the slower direction
+     - at least 5 V/us
+     - model
+     - 7.05
+     - 3.53
+     - 11
+     - missed on the schematic
+
+First op-amp rows, schematic and extracted layout side by side:
+
+.. list-table::
+   :header-rows: 1
+
+   * - row
+     - limit
+     - tt schematic
+     - tt layout
+     - slow_cold schematic
+     - slow_cold layout
+     - fast_hot schematic
+     - fast_hot layout
+   * - first op-amp DC gain, extracted layout of its op-amp, CMFB and trim DAC
+     - at least 60 dB
+     - 68.8
+     - 68.9
+     - 70.3
+     - 70.3
+     - 66.7
+     - 66.6
+   * - first op-amp differential phase margin with the integrator load, extracted
+     - at least 55 deg
+     - 75.8
+     - 74.6
+     - 79.2
+     - 78.4
+     - 72.9
+     - 71.1
+   * - first op-amp common-mode loop phase margin with the integrator load, extracted
+     - at least 45 deg
+     - 57.2
+     - 57.5
+     - 53.5
+     - 53.2
+     - 56.1
+     - 56.5
+
 .. results end
 
 Noise budget
@@ -235,6 +841,45 @@ kT/C is 4kT/(Cs1·OSR). The op-amp lines are estimates from .noise of the first 
 The noisy model adds the same terms as seeded samples, together with those of the second integrator.
 
 .. noise begin
+
+Written by doc/results.tcl from the CI run of commit 4288d7f on a clean clone (2026-12-26).
+
+.. list-table::
+   :header-rows: 1
+
+   * - source (uV2 in the band)
+     - tt
+     - slow_cold
+     - fast_hot
+   * - quantization
+     - 280
+     - 267
+     - 286
+   * - kT/C of Cs1
+     - 108
+     - 76
+     - 159
+   * - first op-amp, white
+     - 158
+     - 128
+     - 216
+   * - first op-amp, flicker
+     - 165
+     - 131
+     - 214
+   * - SNR, noisy model (dB)
+     - 80.3
+     - 81.3
+     - 79.4
+   * - THD, noisy model (dB)
+     - -99.6
+     - -101.0
+     - -99.7
+   * - SNDR, noisy model (dB)
+     - 80.3
+     - 81.2
+     - 79.4
+
 .. noise end
 
 Plots

@@ -282,3 +282,12 @@ Second op-amp slew under its budget line
    The model's block run reads 3.71 V/us rising and 3.53 V/us falling for the second op-amp's differential output at slow_cold, with its integrator and the comparator as load, against 5 V/us (7.0 at tt, 11.0 at fast_hot).
    x2 still settles within phase 2 in the model, which takes this figure, and the modulator bench counted 161 ones at slow_cold with no decision against x2 in the last CI run.
    Open.
+
+Planted DAC fault not seen by the calibration bench
+   The first fault aimed at the model swapped the trim DAC outputs in ota1's netlist and layout alike, and the CI run on a clean clone reported that no item of offset_after_calibration went from pass to fail.
+   The calibration bench reads the offset table from the ota1 fixture, which takes ota1 apart to break the loops and wires the trim DAC itself, so ota1's own wiring of the DAC reaches only the whole-modulator benches.
+   The fault stays as a listed miss, and a second fault swaps the gates of each steering pair inside the DAC, schematic and layout alike, which the calibration bench fails at -17.96 mV (code 63) at tt.
+
+Reversed offset table refused as a failed measurement
+   With the steering pairs swapped, the block script stopped on its own check that the offset rises from code 0 to code 63, so the calibration bench exited without a figure, which is no catch.
+   Fix: the script takes a falling table as a result and checks only that every offset lies within 100 mV, and the calibration on the model shows the reversal.

@@ -28,6 +28,7 @@ proc gnuplot {name script} {
     puts $out "set terminal pngcairo size 720,440 font 'Sans,10'"
     puts $out "set output '[file join $root doc $name.png]'"
     puts $out "set grid"
+    puts $out "set termoption noenhanced"
     puts $out $script
     close $out
     exec gnuplot $path 2>@1
@@ -64,7 +65,7 @@ foreach corner $corners {
 # output spectrum at -6 dBFS
 set spectrum [need [file join $spec model $worst spectrum.txt]]
 gnuplot spectrum "
-set title 'Model output spectrum, -6 dBFS at 1 kHz, $worst (SNDR [format %.1f $lowest] dB)'
+set title 'Model output spectrum, -6 dBFS at 991.8 Hz, $worst (SNDR [format %.1f $lowest] dB, noise from .noise)'
 set logscale x
 set xrange \[100:1e6\]
 set yrange \[-180:0\]
@@ -84,7 +85,7 @@ exec iverilog -g2012 -o $binary [file join $root model alamid.sv] [file join $ro
 source [file join $root model sinefit.tcl]
 set levels [file join $work levels.txt]
 set out [open $levels w]
-foreach dbfs {-100 -90 -80 -70 -60 -50 -40 -30 -20 -12 -9 -6 -4 -3 -2 -1} {
+foreach dbfs {-80 -60 -40 -30 -20 -12 -9 -6 -3 -1} {
     set amplitude [expr {0.8 * pow(10, $dbfs / 20.0)}]
     set path [file join $work level.txt]
     exec vvp -n $binary +params=$params +seed=1 +clocks=[expr {$record + $skip}] \
@@ -100,7 +101,7 @@ foreach dbfs {-100 -90 -80 -70 -60 -50 -40 -30 -20 -12 -9 -6 -4 -3 -2 -1} {
 }
 close $out
 gnuplot sndr_level "
-set title 'Model SNDR against input level, 1 kHz, OSR 128, $worst'
+set title 'Model SNDR against input level, 991.8 Hz, OSR 128, $worst (noise from .noise)'
 set xlabel 'input (dBFS)'
 set ylabel 'SNDR (dB)'
 set xrange \[-100:0\]

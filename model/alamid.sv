@@ -80,19 +80,26 @@ module alamid_model (
 
   // summing-node error of an op-amp, the integral of 1/A over its output
   function automatic real error_at(input real out, input integer stage);
-    integer i, last;
+    integer low, high, middle, last;
     real span;
     last = gain_points[stage] - 1;
     if (last < 0)
       return 0.0;
     if (out <= gain_out[stage][0])
       return error[stage][0] + (out - gain_out[stage][0]) / gain[stage][0];
-    for (i = 1; i <= last; i++)
-      if (out <= gain_out[stage][i]) begin
-        span = (out - gain_out[stage][i-1]) / (gain_out[stage][i] - gain_out[stage][i-1]);
-        return error[stage][i-1] + span * (error[stage][i] - error[stage][i-1]);
-      end
-    return error[stage][last] + (out - gain_out[stage][last]) / gain[stage][last];
+    if (out >= gain_out[stage][last])
+      return error[stage][last] + (out - gain_out[stage][last]) / gain[stage][last];
+    low = 0;
+    high = last;
+    while (high - low > 1) begin
+      middle = (low + high) / 2;
+      if (out < gain_out[stage][middle])
+        high = middle;
+      else
+        low = middle;
+    end
+    span = (out - gain_out[stage][low]) / (gain_out[stage][high] - gain_out[stage][low]);
+    return error[stage][low] + span * (error[stage][high] - error[stage][low]);
   endfunction
 
   // Charge on the summing node: Ci (x' - x) = Cs u - (Cs + Ci) e(x') + Ci e(x), with the

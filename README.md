@@ -23,71 +23,56 @@ A six-bit current DAC trims the first op-amp's offset after every reset.
         └──────────▲──────────┘    └──────────▲───────────┘          │ p1      │
                    │ phases, reference select, reset                 │         │
  clk, rst, cal ──► └──────────────────────────┴───── clockgen ───────┴─────────┘
- trim[5:0] ──► trim_dac
+ trim[5:0] ──► trim_dac                 calibration (rtl) ◄── bit, drives cal and trim[5:0]
 ```
 
 ## Results
 
-The figures below come from one run of `.ci/run` on a clean clone of the committed sources (`make test`, which runs `signoff run` on both configurations).
-The first op-amp (ota, cmfb, both trim DACs and their top cell ota1), the op-amp and CMFB of the second integrator and the bias are simulated from their extracted layout, with wiring capacitance (column "source": layout).
-The clock generator, comparator, references and switches are simulated from their schematics, and a whole-modulator bench mixes both (source: mixed).
-Nothing comes from the model, which is not built yet.
-Rows marked open are missed and stand in `signoff/pending` with their reasons.
+The datasheet (doc/datasheet.rst) holds every row at every corner, written by `doc/results.tcl` from the CI run of commit 4288d7f on a clean clone, with the source of each figure: the model, the schematic, the extracted layout (layout), or a whole-circuit run of drawn and schematic cells together (mixed).
+The first op-amp (ota, cmfb, both trim DACs and ota1), the op-amp and CMFB of the second integrator and the bias are simulated from their extracted layout, and the clock generator, comparator, references and switches from their schematics.
+The model's noise figures are estimates from .noise, since ngspice's devices are silent in a transient.
+The rows of the specification from that run:
 
 | row | limit | source | tt | slow_cold | fast_hot |
 |---|---|---|---|---|---|
-| ones density, +0.2 V, 256 clocks | 0.605 to 0.645 | mixed | 0.625 | 0.629 | 0.625 |
-| decisions against the sign of x2 (above 1 mV) | none | mixed | 0 | 0 | 0 |
-| power, whole modulator with references | at most 0.65 mW at tt | mixed | 0.322 mW | | |
-| first op-amp DC gain | at least 60 dB | layout | 68.9 dB | 70.3 dB | 66.6 dB |
+| SNDR, -6 dBFS, OSR 128 | at least 80 dB | model | 80.27 | 81.24 | 79.39 (open) |
+| input offset after calibration | within 1.0 mV | model, offsets from the layout | 0.283 | 0.314 | 0.265 |
+| the same over 20 mismatch seeds at each corner | within 1.0 mV | model, offsets from the layout | -0.163 to 0.573 over all 60 | | |
+| trim range, mid code to top and bottom to mid | at least 15 mV | layout | 17.7, 18.2 | 19.8, 20.4 | 16.5, 17.0 |
+| first op-amp DC gain | at least 60 dB | layout | 68.9 | 70.3 | 66.6 |
 | first op-amp phase margin, integrator load | at least 55 deg | layout | 74.6 | 78.4 | 71.1 |
-| first op-amp common-mode phase margin | at least 45 deg | layout | 57.5 | 53.2 | 56.5 |
-| first op-amp unity-gain frequency | at least 10 MHz | layout | 15.4 | 11.8 | 19.1 |
-| second op-amp phase margin | at least 55 deg | mixed | 100.8 | 107.2 | 100.5 |
-| second op-amp common-mode phase margin | at least 45 deg | mixed | 72.8 | 68.8 | 71.8 |
-| output common mode from VCMO, first and second op-amp | within 5 mV | layout, mixed | 0.7, 0.3 mV | 2.9, 2.3 mV | -2.4, -1.5 mV |
-| driver Vds - Vdsat, first and second op-amp | at least 50 mV | layout, mixed | 91, 61 mV | 92, 70 mV | 124, 76 mV |
-| Ron gm of the nulling device, first and second op-amp | 1.8 to 2.2 | layout, mixed | 2.18, 2.18 | 2.11, 2.09 | 2.17, 2.18 |
-| output common mode late in reset, first op-amp | within 50 mV | mixed | -1.6 mV | 1.5 mV | -4.8 mV |
-| clocks after release to VCMI within 10 mV | at most 2 | mixed | 1 | 1 | 1 |
-| start-up after a 10 us supply ramp | at most 20 us | mixed | 0.94 us | 0.94 us | 0.94 us |
-| bias settled on a steady supply | at most 10 us | layout | 0.15 us | 0.16 us | 0.15 us |
-| non-overlap gap | at least 3 ns | schematic | 5.68 ns | 7.99 ns | 4.70 ns |
-| trim range, mid code to top code | at least 15 mV | layout | 17.7 mV | 19.8 mV | 16.5 mV |
-| trim range, bottom code to mid code | at least 15 mV | layout | 18.2 mV | 20.4 mV | 17.0 mV |
-| trim step (budget) | 0.5 to 0.6 mV | layout | 0.570 | 0.639 (open) | 0.532 |
-| offset before trim, one sigma of 20 samples | at most 2.5 mV | layout | 0.92 mV | 0.92 mV | 0.94 mV |
-| trim range left beyond the offset, 20 samples | at least 3 mV | layout | 15.9 mV | 17.6 mV | 15.0 mV |
-| trim DAC DNL, 20 samples | at most 0.5 LSB | layout | 0.24 | 0.29 | 0.20 |
-| comparator offset, 20 samples | within 25 mV | mixed | -9.0 to 9.3 mV | | |
-| ones at code 0 and 63, cal asserted | 118 to 138, more at 63 | mixed | 124 and 130 | | |
-| density at +0.4 V and -0.4 V | 0.75 and 0.25, plus or minus 0.02 | mixed | | 0.750 and 0.250 | |
-| x1 swing margin at +0.4 V and -0.4 V | at least 80 mV | mixed | | 150 and 166 mV | |
-| x2 swing margin at +0.4 V and -0.4 V | at least 150 mV | mixed | | 190 and 214 mV | |
-| first op-amp white noise in the band | at most 60 uV2 | layout | 200 (open) | 141 (open) | 287 (open) |
-| first op-amp flicker noise in the band | at most 30 uV2 | layout | 161 (open) | 127 (open) | 209 (open) |
+| ones density, +0.2 V, 256 clocks | 0.605 to 0.645 | mixed | 0.625 | 0.629 | 0.625 |
+| power | at most 0.65 mW at tt | mixed | 0.322 | | |
+| model minus transistors, ones of 256 | within 3 | model, mixed | 1 | -1 | 0 |
+| SNDR and SFDR stretch | 86 and 92 dB | model | 80.27, 90.76 | 81.24, 91.76 | 79.39, 89.66 |
+| calibration logic: failures, unknowns after reset | 0 | Icarus | 0, 0 | | |
+| calibration logic routed: setup and hold slack, slow and fast, 5 % derate | at least 0 ns | OpenROAD | 446.7, 0.587, 448.6, 0.174 | | |
+| calibration logic: violations after detailed routing | 0 | OpenROAD | 0 | | |
 
-The noise figures are estimates from .noise, since ngspice's devices are silent in a transient.
-The swing benches run at slow_cold in CI. The crossings run found the output range smallest at fast_hot, where the margins fall short, which stands open.
-The rows on calibrated offset, SNDR, the model and the calibration logic are not built yet and stand in `signoff/pending` with every other open item.
-`signoff/ota1.toml` ends in SIGNOFF PASS: DRC and LVS of ota, cmfb, trim_dac, bias and ota1 are clean, its three locked rows above hold on the extracted cells, and its planted layout fault (a missing TopVia1 under both Cc top plates) is caught by LVS.
+The SNDR row misses at fast_hot because the first op-amp's noise is over its budget lines (216 uV2 white and 214 uV2 flicker in the band against 60 and 30).
+With those two lines at the budget the model reads 82.4 to 82.6 dB at tt.
+The three sizing attempts on the op-amp's noise are in the Design failures document, and chopping the first op-amp waits for its design review.
+Rows marked open, and every other open item, stand in `signoff/pending` with their reasons.
+`signoff/ota1.toml` ends in SIGNOFF PASS: DRC and LVS of ota, cmfb, trim_dac, bias and ota1 are clean, its three locked rows hold on the extracted cells, and its planted layout fault (a missing TopVia1 under both Cc top plates) is caught by LVS.
 The crossings outside CI are recorded in the Crossings document in doc/, which `make crossings` writes; they ran on the schematic before the cells were drawn.
 
-Single-thread run time of each bench in the same run, which bounds its CPU time from above, 143 minutes in all for `signoff/alamid.toml` and about 2 minutes for `signoff/ota1.toml`, 20 minutes of wall time on 8 cores:
+Single-thread run time of each bench in the same run, which bounds its CPU time from above, about 230 minutes in all for `signoff/alamid.toml` and 2 minutes for `signoff/ota1.toml`, 33 minutes of wall time on 8 cores:
 
 | bench | runs | minutes |
 |---|---|---|
-| modulator | 3 | 41.5 |
-| trim | 63 | 21.5 |
-| trim_direction_code0, trim_direction_code63 | 2 | 28.7 |
-| swing_positive, swing_negative | 2 | 28.1 |
-| startup | 3 | 9.5 |
-| comparator_offset | 20 | 4.3 |
-| comparator | 3 | 2.2 |
-| ota1_loop, ota2_loop, ota1_noise | 9 | 5.8 |
-| clockgen, trim_dac, bias, refgen, tgate | 75 | 1.4 |
+| model (block runs, model, its own 256-clock transistor record) | 3 | 57.4 |
+| modulator | 3 | 47.1 |
+| trim_direction_code0, trim_direction_code63 | 2 | 31.8 |
+| swing_positive, swing_negative | 2 | 29.7 |
+| trim | 63 | 23.9 |
+| calibration | 63 | 12.0 |
+| startup | 3 | 11.5 |
+| comparator_offset | 20 | 4.6 |
+| ota1_loop, ota2_loop, ota1_noise, comparator | 12 | 8.6 |
+| cal_flow, cal_logic | 2 | 1.7 |
+| clockgen, trim_dac, bias, refgen, tgate | 75 | 1.5 |
 
-A 256-clock record takes 13.8 to 14.4 minutes, against the 7 minutes of its budget, which stands open.
+The budget of 200 CPU minutes is exceeded, because a 256-clock record takes 15 to 19 minutes against its 7, which stands open.
 
 ## Use
 
