@@ -2,7 +2,7 @@ ALAMID datasheet
 ================
 
 ALAMID is a second-order, single-bit, fully differential switched-capacitor delta-sigma modulator on IHP SG13G2, built from sg13_lv devices only.
-It converts a differential input of up to ±0.8 V at 2 MHz, and a decimator that follows it keeps the band of fs/256 (7.8 kHz) at an oversampling ratio of 128.
+It converts a differential input of up to ±0.8 V at 2 MHz into a bitstream, and an oversampling ratio of 128 gives a band of fs/256 (7.8 kHz) to the decimation filter that follows it.
 It serves the telemetry channel of a power-management chip, where it reads rail voltages and sense-resistor drops.
 After every reset a calibration state machine shorts the input, counts ones and sets a six-bit trim code that cancels the offset of the first op-amp.
 
@@ -225,7 +225,7 @@ Status is signoff's own verdict. Rows still missed stand in the project's list o
 
 .. results begin
 
-The tables below are written by doc/results.tcl from the CI run of commit 4288d7f on a clean clone (2026-12-26).
+The tables below are written by doc/results.tcl from the CI run of commit 2630e7f on a clean clone (2026-12-26).
 A range gives the least and greatest of the mismatch samples, with their count in parentheses.
 
 .. list-table::
@@ -842,7 +842,7 @@ The noisy model adds the same terms as seeded samples, together with those of th
 
 .. noise begin
 
-Written by doc/results.tcl from the CI run of commit 4288d7f on a clean clone (2026-12-26).
+Written by doc/results.tcl from the CI run of commit 2630e7f on a clean clone (2026-12-26).
 
 .. list-table::
    :header-rows: 1

@@ -104,17 +104,18 @@ gnuplot sndr_level "
 set title 'Model SNDR against input level, 991.8 Hz, OSR 128, $worst (noise from .noise)'
 set xlabel 'input (dBFS)'
 set ylabel 'SNDR (dB)'
-set xrange \[-100:0\]
+set xrange \[-70:0\]
+set yrange \[0:90\]
 set key top left
-plot '$levels' using 1:2 with linespoints pt 7 title 'model', 80 dt 2 title '80 dB'
+plot '$levels' using 1:2 with linespoints pt 7 title 'model', 80 dt 2 lc black title '80 dB'
 "
 
 # loop gain and phase of the first op-amp, extracted
 set plots {}
-foreach corner $corners {
+foreach corner $corners colour {#1f77b4 #2ca02c #d62728} {
     set data [need [file join $spec ota1_loop $corner loop.dat]]
-    lappend plots "'$data' using 1:2 with lines title '$corner gain'"
-    lappend plots "'$data' using 1:3 axes x1y2 with lines dt 2 title '$corner phase'"
+    lappend plots "'$data' using 1:2 with lines lc rgb '$colour' title '$corner gain'"
+    lappend plots "'$data' using 1:3 axes x1y2 with lines dt 2 lc rgb '$colour' title '$corner phase'"
 }
 gnuplot loop_gain "
 set title 'First op-amp differential loop gain with the integrator load, extracted'
@@ -127,6 +128,7 @@ set y2tics
 set ytics nomirror
 set yrange \[-40:80\]
 set y2range \[-200:40\]
+set key bottom left
 plot [join $plots ,]
 "
 
@@ -147,7 +149,7 @@ foreach corner $corners {
     lappend plots "'$table' using 1:2 with linespoints pt 7 ps 0.5 title '$corner'"
 }
 gnuplot trim_offset "
-set title 'First op-amp input offset against trim code, both loops closed, transistors'
+set title 'First op-amp input offset against trim code, both loops closed, extracted layout'
 set xlabel 'trim code'
 set ylabel 'offset (mV)'
 set xrange \[0:63\]

@@ -28,10 +28,10 @@ A six-bit current DAC trims the first op-amp's offset after every reset.
 
 ## Results
 
-The datasheet (doc/datasheet.rst) holds every row at every corner, written by `doc/results.tcl` from the CI run of commit 4288d7f on a clean clone, with the source of each figure: the model, the schematic, the extracted layout (layout), or a whole-circuit run of drawn and schematic cells together (mixed).
+The datasheet (doc/datasheet.rst) holds every row at every corner, written by `doc/results.tcl` from the CI run of commit 2630e7f on a clean clone, with the source of each figure: the model, the schematic, the extracted layout (layout), or a whole-circuit run of drawn and schematic cells together (mixed).
 The first op-amp (ota, cmfb, both trim DACs and ota1), the op-amp and CMFB of the second integrator and the bias are simulated from their extracted layout, and the clock generator, comparator, references and switches from their schematics.
 The model's noise figures are estimates from .noise, since ngspice's devices are silent in a transient.
-The rows of the specification from that run:
+The rows of the specification from that run (the run of 4288d7f before it gave the same figures):
 
 | row | limit | source | tt | slow_cold | fast_hot |
 |---|---|---|---|---|---|
@@ -56,23 +56,23 @@ Rows marked open, and every other open item, stand in `signoff/pending` with the
 `signoff/ota1.toml` ends in SIGNOFF PASS: DRC and LVS of ota, cmfb, trim_dac, bias and ota1 are clean, its three locked rows hold on the extracted cells, and its planted layout fault (a missing TopVia1 under both Cc top plates) is caught by LVS.
 The crossings outside CI are recorded in the Crossings document in doc/, which `make crossings` writes; they ran on the schematic before the cells were drawn.
 
-Single-thread run time of each bench in the same run, which bounds its CPU time from above, about 230 minutes in all for `signoff/alamid.toml` and 2 minutes for `signoff/ota1.toml`, 33 minutes of wall time on 8 cores:
+Single-thread run time of each bench in the same run, which bounds its CPU time from above, 243 minutes in all for `signoff/alamid.toml` and 2 minutes for `signoff/ota1.toml`, 36 minutes of wall time on 8 cores:
 
 | bench | runs | minutes |
 |---|---|---|
-| model (block runs, model, its own 256-clock transistor record) | 3 | 57.4 |
-| modulator | 3 | 47.1 |
-| trim_direction_code0, trim_direction_code63 | 2 | 31.8 |
-| swing_positive, swing_negative | 2 | 29.7 |
-| trim | 63 | 23.9 |
-| calibration | 63 | 12.0 |
-| startup | 3 | 11.5 |
+| model (block runs, model, its own 256-clock transistor record) | 3 | 56.2 |
+| modulator | 3 | 53.0 |
+| trim_direction_code0, trim_direction_code63 | 2 | 33.7 |
+| swing_positive, swing_negative | 2 | 30.4 |
+| trim | 63 | 23.1 |
+| calibration | 63 | 14.5 |
+| startup | 3 | 13.4 |
 | comparator_offset | 20 | 4.6 |
-| ota1_loop, ota2_loop, ota1_noise, comparator | 12 | 8.6 |
-| cal_flow, cal_logic | 2 | 1.7 |
-| clockgen, trim_dac, bias, refgen, tgate | 75 | 1.5 |
+| ota1_loop, ota2_loop, ota1_noise, comparator | 12 | 9.9 |
+| cal_flow, cal_logic | 2 | 2.6 |
+| clockgen, trim_dac, bias, refgen, tgate | 75 | 1.6 |
 
-The budget of 200 CPU minutes is exceeded, because a 256-clock record takes 15 to 19 minutes against its 7, which stands open.
+The budget of 200 CPU minutes is exceeded, because a 256-clock record takes 15 to 19 minutes against its 7, which stands open (ci_cpu_budget and modulator_cpu_budget in `signoff/pending`).
 
 ## Use
 
