@@ -792,7 +792,7 @@ A range gives the least and greatest of the mismatch samples, with their count i
      - 11
      - missed on the schematic
 
-First op-amp rows, schematic and extracted layout side by side:
+First op-amp rows side by side: the extracted layout from the same run, and the schematic from ``signoff sim signoff/ota1.toml ota1_loop --schematic`` (``make datasheet``), whose drawn cells carry no wire estimates.
 
 .. list-table::
    :header-rows: 1

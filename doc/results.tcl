@@ -254,7 +254,8 @@ set text [slurp $path]
 set body "\nThe tables below are written by doc/results.tcl from $label.\n"
 append body "A range gives the least and greatest of the mismatch samples, with their count in parentheses.\n\n"
 append body $modulator "\n"
-append body "First op-amp rows, schematic and extracted layout side by side:\n\n" $opamp "\n"
+append body "First op-amp rows side by side: the extracted layout from the same run, and the schematic from "
+append body "``signoff sim signoff/ota1.toml ota1_loop --schematic`` (``make datasheet``), whose drawn cells carry no wire estimates.\n\n" $opamp "\n"
 set text [replace $text results $body]
 set text [replace $text noise "\nWritten by doc/results.tcl from $label.\n\n$noise\n"]
 set file [open $path w]
