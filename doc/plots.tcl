@@ -85,7 +85,7 @@ exec iverilog -g2012 -o $binary [file join $root model alamid.sv] [file join $ro
 source [file join $root model sinefit.tcl]
 set levels [file join $work levels.txt]
 set out [open $levels w]
-foreach dbfs {-80 -60 -40 -30 -20 -12 -9 -6 -3 -1} {
+foreach dbfs {-60 -40 -30 -20 -12 -9 -6 -3 -1} {
     set amplitude [expr {0.8 * pow(10, $dbfs / 20.0)}]
     set path [file join $work level.txt]
     exec vvp -n $binary +params=$params +seed=1 +clocks=[expr {$record + $skip}] \

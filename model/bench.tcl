@@ -31,27 +31,30 @@ proc figure {text name} {
     return $value
 }
 
-proc param {path key} {
-    set file [open $path]
-    set found {}
-    foreach line [split [read $file] \n] {
-        if {[lindex $line 0] eq $key} {
-            set found [lindex $line 1]
-        }
-    }
-    close $file
-    if {![string is double -strict $found]} {
-        error "no $key in $path"
-    }
-    return $found
-}
-
 # block parameters at this corner
 if {[catch {run tclsh [file join $root model parameters.tcl] $work} message]} {
     puts stderr $message
     exit 1
 }
 set params [file join $work params.txt]
+
+# one value a key; the gain and offset tables are not needed here
+set values [dict create]
+set file [open $params]
+foreach line [split [read $file] \n] {
+    if {[llength $line] == 2} {
+        dict set values {*}$line
+    }
+}
+close $file
+
+proc param {key} {
+    global values
+    if {![dict exists $values $key] || ![string is double -strict [dict get $values $key]]} {
+        error "no $key in the block parameters"
+    }
+    return [dict get $values $key]
+}
 
 # model runs: the sine record with noise, the +0.2 V record from reset without it
 set binary [file join $work model.vvp]
@@ -97,15 +100,8 @@ while {[gets $file line] >= 0} {
 close $file
 close $out
 
-set init [file join $work init]
-file mkdir $init
-set out [open [file join $init .spiceinit] w]
-puts $out "set num_threads=1\nset ng_nomodcheck"
-foreach model {mosvar psp103 psp103_nqs r3_cmc} {
-    puts $out "osdi $env(PDK_ROOT)/ihp-sg13g2/libs.tech/ngspice/osdi/$model.osdi"
-}
-close $out
-set env(SPICE_USERINIT_DIR) $init
+# the start-up file that the block runs wrote: one thread and the kit's OSDI models
+set env(SPICE_USERINIT_DIR) [file join $work spice]
 cd $work
 if {[catch {run ngspice -b $deck} transistor]} {
     puts stderr $transistor
@@ -118,11 +114,13 @@ close $log
 # figures
 set ones_model [figure $step ones]
 set ones_transistor [figure $transistor ones]
-set vcmo [param $params vcmo]
-set x1_margin [expr {1e3 * ([param $params range1_high] - $vcmo - [figure $sine x1_peak] / 2)}]
-set x1_margin [expr {min($x1_margin, 1e3 * ($vcmo - [param $params range1_low] - [figure $sine x1_peak] / 2))}]
-set x2_margin [expr {1e3 * ([param $params range2_high] - $vcmo - [figure $sine x2_peak] / 2)}]
-set x2_margin [expr {min($x2_margin, 1e3 * ($vcmo - [param $params range2_low] - [figure $sine x2_peak] / 2))}]
+
+# range left at the peaks of each output on the sine
+foreach stage {1 2} {
+    set half [expr {[figure $sine x${stage}_peak] / 2}]
+    set margin($stage) [expr {1e3 * min([param range${stage}_high] - [param vcmo] - $half,
+                                         [param vcmo] - [param range${stage}_low] - $half)}]
+}
 
 puts "sndr_db = [format %.2f [dict get $result sndr_db]]"
 puts "sfdr_db = [format %.2f [dict get $result sfdr_db]]"
@@ -132,28 +130,28 @@ puts "signal_dbfs = [format %.2f [dict get $result signal_dbfs]]"
 puts "sqnr_db = [format %.2f [dict get $quantization sndr_db]]"
 
 # noise budget in the band, estimates from .noise and kT/C, in uV2 at the input
-set kelvin [expr {[param $params temp_c] + 273.15}]
+set kelvin [expr {[param temp_c] + 273.15}]
 set osr 128
-set ktc [expr {4 * 1.380649e-23 * $kelvin / [param $params cs1] / $osr}]
-set thermal [expr {2 * [param $params noise1_white] * acos(-1) / 2 * [param $params ugf1] / $osr}]
-set flicker [expr {[param $params noise1_flicker] * log(7812.5 / 30.0)}]
+set ktc [expr {4 * 1.380649e-23 * $kelvin / [param cs1] / $osr}]
+set thermal [expr {2 * [param noise1_white] * acos(-1) / 2 * [param ugf1] / $osr}]
+set flicker [expr {[param noise1_flicker] * log(7812.5 / 30.0)}]
 puts "noise_ktc_uv2 = [format %.1f [expr {1e12 * $ktc}]]"
 puts "noise_thermal_uv2 = [format %.1f [expr {1e12 * $thermal}]]"
 puts "noise_flicker_uv2 = [format %.1f [expr {1e12 * $flicker}]]"
 # block figures that the model runs on
 foreach stage {1 2} {
-    set slew [expr {min([param $params slew${stage}_pos], [param $params slew${stage}_neg])}]
+    set slew [expr {min([param slew${stage}_pos], [param slew${stage}_neg])}]
     puts "slew${stage}_v_per_us = [format %.2f [expr {$slew / 1e6}]]"
-    puts "ugf${stage}_mhz = [format %.2f [expr {[param $params ugf$stage] / 1e6}]]"
+    puts "ugf${stage}_mhz = [format %.2f [expr {[param ugf$stage] / 1e6}]]"
 }
-puts "comparator_offset_mv = [format %.3f [expr {1e3 * [param $params comparator_offset]}]]"
+puts "comparator_offset_mv = [format %.3f [expr {1e3 * [param comparator_offset]}]]"
 
 puts "ones_model = $ones_model"
 puts "ones_transistor = $ones_transistor"
 puts "ones_error = [expr {$ones_model - $ones_transistor}]"
 puts "x1_peak_mv = [format %.1f [expr {1e3 * [figure $sine x1_peak]}]]"
 puts "x2_peak_mv = [format %.1f [expr {1e3 * [figure $sine x2_peak]}]]"
-puts "x1_margin_mv = [format %.1f $x1_margin]"
-puts "x2_margin_mv = [format %.1f $x2_margin]"
+puts "x1_margin_mv = [format %.1f $margin(1)]"
+puts "x2_margin_mv = [format %.1f $margin(2)]"
 puts "x1_clips = [figure $sine x1_clips]"
 puts "x2_clips = [figure $sine x2_clips]"

@@ -16,7 +16,8 @@ proc run {args} {
     return $output
 }
 
-# offset of the first op-amp at every code, on transistors
+# offset of the first op-amp at every code, on transistors; the block script fails a sample
+# whose output common mode leaves VCMO by more than 50 mV at any code
 run tclsh [file join $root model parameters.tcl] -offsets-only $work
 set params [file join $work params.txt]
 
@@ -30,10 +31,6 @@ foreach line [split [read $file] \n] {
 close $file
 if {![string is double -strict $cm_error]} {
     puts stderr "calibration bench: no offset_cm_error in $params"
-    exit 1
-}
-if {$cm_error > 0.05} {
-    puts stderr "calibration bench: output common mode [format %.1f [expr {1e3 * $cm_error}]] mV from vcmo, no offset measured"
     exit 1
 }
 
