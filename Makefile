@@ -81,7 +81,6 @@ clean:
 CROSSING_CORNERS := slow_hot fast_cold fast_hot_low slow_bcs fast_wcs
 CROSSING_BENCHES := bias refgen tgate comparator clockgen trim_dac ota1_loop ota2_loop ota1_noise trim startup
 CROSSING_RUNS := $(foreach corner,$(CROSSING_CORNERS),$(foreach bench,$(CROSSING_BENCHES),$(bench).$(corner)))
-CROSSING_RUNS += $(foreach corner,slow_cold fast_hot,trim_direction_code0.$(corner) trim_direction_code63.$(corner))
 CROSSING_RUNS += $(foreach corner,tt fast_hot,swing_positive.$(corner) swing_negative.$(corner))
 RZ_CORNERS := tt slow_cold fast_hot $(CROSSING_CORNERS)
 CROSSING_RUNS += $(foreach corner,tt slow_cold fast_hot,ota1_loop.$(corner))

@@ -1,33 +1,29 @@
-first op-amp offset against the trim code, both loops closed at dc
+First op-amp offset against the trim code, ota1 as wired, both loops closed at dc
 
 .option method=gear reltol=1e-4
 
-.include ota1_fixture.inc
+.include ota1_dc_fixture.inc
 
 .control
 set num_threads=1
-save v(gatep) v(gaten) v(outp) v(outn) v(vdd) v(vcmo)
+save v(sump) v(sumn) v(outp) v(outn) v(vdd) v(vcmo)
 
-* settle in the clocked circuit at the mid code
-tran 1n 10.24u 0 2n
-meas tran out_p find v(outp) at=10.24u
-meas tran out_n find v(outn) at=10.24u
-let cm_tran = (out_p + out_n) / 2
-set cm_tran = "$&cm_tran"
+* A direct attempt at these operating points never converges, so each goes straight to gmin stepping.
+option noopiter
 
-* offset seen by the modulator: the inverting input above the non-inverting one at balance
+* mid code: the inverting input above the non-inverting one at balance is the offset
+* that the modulator sees
 op
 let vs = v(vdd)
 set vs = "$&vs"
-let cm_shift = abs((v(outp) + v(outn)) / 2 - $cm_tran)
 let cm_error = abs((v(outp) + v(outn)) / 2 - v(vcmo))
-let vmod = v(gaten) - v(gatep)
+let vmod = v(sumn) - v(sump)
 let out_cm = (v(outp) + v(outn)) / 2
-set cm_shift = "$&cm_shift"
 set cm_error_mid = "$&cm_error"
 set vmod_mid = "$&vmod"
 set out_cm_mid = "$&out_cm"
 
+* top code
 alter @vt5[dc] = $vs
 alter @vt4[dc] = $vs
 alter @vt3[dc] = $vs
@@ -36,10 +32,11 @@ alter @vt1[dc] = $vs
 alter @vt0[dc] = $vs
 op
 let cm_error = abs((v(outp) + v(outn)) / 2 - v(vcmo))
-let vmod = v(gaten) - v(gatep)
+let vmod = v(sumn) - v(sump)
 set cm_error_top = "$&cm_error"
 set vmod_top = "$&vmod"
 
+* bottom code
 alter @vt5[dc] = 0
 alter @vt4[dc] = 0
 alter @vt3[dc] = 0
@@ -48,14 +45,14 @@ alter @vt1[dc] = 0
 alter @vt0[dc] = 0
 op
 let cm_error = abs((v(outp) + v(outn)) / 2 - v(vcmo))
-let vmod = v(gaten) - v(gatep)
+let vmod = v(sumn) - v(sump)
 set cm_error_bottom = "$&cm_error"
 set vmod_bottom = "$&vmod"
 
 * a code whose outputs left the common mode measured nothing
-if $cm_error_mid gt 0.05 or $cm_error_top gt 0.05 or $cm_error_bottom gt 0.05 or $cm_shift gt 0.02
+if $cm_error_mid gt 0.05 or $cm_error_top gt 0.05 or $cm_error_bottom gt 0.05
   echo "output common mode left vcmo, no offset was measured"
-  echo "$cm_error_mid $cm_error_top $cm_error_bottom $cm_shift"
+  echo "$cm_error_mid $cm_error_top $cm_error_bottom"
   quit 1
 end
 

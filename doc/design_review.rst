@@ -67,14 +67,19 @@ Printed figures that no locked row holds are marked as printed.
      - The sign of the trim is not fixed by the rows: a reversed DAC reads the same range, and a calibration that adds the measured table in the model would hide it, while the real loop walks away from zero.
      - high
      - A higher code gives more ones: the DAC steers the weighted currents into the first-stage node that raises the positive output.
-     - The trim bench reads the offset as the modulator sees it (inverting input above the non-inverting one), so a reversed DAC makes both range rows negative and fails them.
-       The trim_direction bench runs the whole modulator with cal asserted and +0.2 V applied at codes 0 and 63, and the project's own rows hold both counts within 118 to 138 ones and the code-63 count above the code-0 count.
-       The planted fault trim_outputs_swapped reverses the DAC in the netlist and the layout alike, and the calibration bench fails it at every corner.
+     - The trim bench reads the offset as the modulator sees it (inverting input above the non-inverting one) on ota1 as it is wired, trim DAC included, so a reversed DAC makes both range rows negative and fails them.
+       The planted fault trim_outputs_swapped reverses the DAC in ota1's netlist and layout alike and is aimed at trim_range_high, which reads -17.7, -19.8 and -16.5 mV under it at tt, slow_cold and fast_hot on the extracted layout.
+       The calibration bench fails it as well (-17.96 mV after calibration at tt), and the fault trim_steering_swapped, inside the DAC, is aimed at offset_after_calibration.
    * - 10
      - A DC offset bench leaves the switched-capacitor CMFB open, so both outputs can rail and the summing nodes read a false zero for every code and seed.
      - high
-     - The trim bench settles the op-amp in a clocked transient with its CMFB running, then closes both loops at DC with the ties of the loop benches, and fails when the output common mode at any code is more than 50 mV from VCMO.
+     - The trim and calibration benches close both loops of ota1 at DC.
+       Bench resistors of 10 MOhm hold the summing nodes near VCMI, and a third holds the CMFB control node, reached inside ota1 by its flattened name xota1.cmctl, where the clocked CMFB settles it.
+       Each bench fails when the output common mode at any code is more than 50 mV from VCMO.
      - trim bench (printed out_cm_mv). The calibration bench fails a sample whose output common mode is more than 50 mV from VCMO at any code (printed cm_error_mv).
+       The trim_settled bench of the crossings configuration takes the same operating point, then releases the control-node tie and runs 80 clocks with the CMFB alone.
+       On the extracted layout the control node then moves by at most 0.04 mV and the offset by at most 0.2 uV at tt, slow_cold and fast_hot.
+       The output common mode stays within 0.05 mV at tt and slow_cold and rises by 7.4 mV at fast_hot, the drop that the node's leakage leaves across the 10 MOhm tie.
    * - 11
      - A start-up bench that ramps the supply kicks the bias out of its zero-current state through the PMOS gate capacitance, so it passes with a dead start-up device.
      - medium
@@ -101,7 +106,7 @@ The fixes and figures in this table come from schematic runs of the named benche
      - Whole-modulator runs stopped with "timestep too small", because a loose truncation tolerance let the step grow past the StrongARM's regeneration on a small input (slow_cold, x2 of -0.34 mV at 19.25 us), and one tt decision of 257 disagreed with x2.
      - high
      - Every whole-modulator bench shares one step control that places breakpoints every 0.25 ns from 4 to 10.5 ns after each rising clock edge, with the default truncation tolerance elsewhere.
-     - ones_density at every corner and the trim_direction rows at tt, on runs that finish.
+     - ones_density at every corner, on runs that finish.
        The project's row decision_errors counts decisions against the sign of x2 above 1 mV at every corner.
    * - 13
      - In reset the common-mode loop was open, so the outputs left VCMO by up to 0.67 V and the summing nodes needed up to 22 clocks after release to return within 10 mV of VCMI.
@@ -142,7 +147,8 @@ The fixes and figures in this table come from schematic runs of the named benche
    * - 19
      - Tightening the whole record costs 1.8 to 3.3 times the CPU, and a CI that runs every whole-modulator record at every corner would pass 30 minutes on 8 cores.
      - high
-     - Short steps only around each strobe, trim_direction one deck a code at tt, the swing benches at slow_cold, the comparator's mismatch at tt, and faults aimed at short rows.
+     - Short steps only around each strobe, the swing benches at slow_cold, the comparator's mismatch at tt, and faults aimed at short rows.
+       No whole-modulator record checks the direction of the trim, since the trim and calibration benches drive ota1 as it is wired.
      - The README gives the CPU time of each bench from the last full run.
        A resolved record still takes 12 to 16 CPU minutes against 7, which stands open.
    * - 20

@@ -19,7 +19,7 @@ set sources {
     cal_flow {logic, routed}
     ota1_loop layout ota1_noise layout trim layout bias layout trim_dac layout
     ota2_loop mixed modulator mixed startup mixed
-    swing_positive mixed swing_negative mixed trim_direction_code0 mixed trim_direction_code63 mixed
+    swing_positive mixed swing_negative mixed
     comparator schematic comparator_offset schematic clockgen schematic refgen schematic tgate schematic
 }
 

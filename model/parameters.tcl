@@ -167,7 +167,7 @@ try {
         incr code
     }
     check {$cm_worst <= 0.05} "output common mode [format %.1f [expr {1e3 * $cm_worst}]] mV from VCMO"
-    check {[dict exists $results lone] && [llength [dict get $results lone]] == 3} "lone operating points missing"
+    check {[dict exists $results lone] && [llength [dict get $results lone]] == 1} "lone operating point missing"
     foreach lone [dict get $results lone] {
         lassign $lone code offset cm_error
         set code [expr {round($code)}]

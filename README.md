@@ -62,7 +62,6 @@ Single-thread run time of each bench in the same run, which bounds its CPU time 
 |---|---|---|
 | model (block runs, model, its own 256-clock transistor record) | 3 | 56.2 |
 | modulator | 3 | 53.0 |
-| trim_direction_code0, trim_direction_code63 | 2 | 33.7 |
 | swing_positive, swing_negative | 2 | 30.4 |
 | trim | 63 | 23.1 |
 | calibration | 63 | 14.5 |
@@ -73,6 +72,14 @@ Single-thread run time of each bench in the same run, which bounds its CPU time 
 | clockgen, trim_dac, bias, refgen, tgate | 75 | 1.6 |
 
 The budget of 200 CPU minutes is exceeded, because a 256-clock record takes 15 to 19 minutes against its 7, which stands open (ci_cpu_budget and modulator_cpu_budget in `signoff/pending`).
+That run also spent 33.7 minutes on two whole-modulator records of the trim direction at codes 0 and 63, which have been removed since.
+The trim and calibration benches have changed since as well, so their lines in the table await the next full run.
+One nominal run of each at tt on the extracted layout, single thread on a shared machine, took these ngspice CPU seconds at commit 5f2a9d3 and now:
+
+| bench | 5f2a9d3 | now |
+|---|---|---|
+| trim (3 operating points, no settling transient) | 36.7 | 3.0 |
+| calibration, offset sweep over 64 codes (one fresh operating point after the sweep instead of three) | 6.4 | 5.6 |
 
 ## Use
 
@@ -105,6 +112,8 @@ It then runs the model on a -6 dBFS sine of 65 cycles in 2^17 samples (991.8 Hz)
 It also runs the model and the transistor modulator over the same 256-clock record at +0.2 V from reset and prints the difference in ones.
 
 The `calibration` bench (`model/calibration.tcl`) measures the first op-amp's offset at all 64 codes on transistors, with both loops closed at DC, for each corner and mismatch sample, fails a sample whose output common mode leaves VCMO by more than 50 mV, and runs the calibration logic on the model with that table.
+It and the `trim` bench drive ota1 as it is wired, trim DAC included (`benches/ota1_dc_fixture.inc`), so a DAC wired the wrong way round in ota1 reverses their tables.
+The loop benches still take ota1 apart (`benches/ota1_fixture.inc`) to break its loops.
 
 ## Sine fit
 
@@ -165,7 +174,7 @@ The script exits with 1 when a figure misses its limit, and with 2 when the GDS 
 | netlist/ | the levels above, hand-written SPICE (ota1, ota2, integrator1, integrator2, modulator) |
 | benches/ | ngspice testbenches named by the locked rows and by the project's own rows in `signoff/alamid.toml`, benches/blocks/ for each leaf cell, and benches/logic/ for the calibration logic |
 | signoff/ | sign-off configurations (alamid, ota1), the locked limits and the list of open items |
-| crossings/ | the configuration of the crossings outside CI, the fixed-rppd variant of the nulling resistor and the report script |
+| crossings/ | the configuration of the crossings outside CI, the fixed-rppd variant of the nulling resistor, the report script, and trim_settled, which compares the DC point of the trim benches with the clocked CMFB |
 | layout/ | the Magic scripts of the drawn cells, the rppd marks, the finger merge, the picture, and the script that measures LU.b and the spacing beside wide lines on a drawn GDS |
 | model/ | the real-number model, its testbenches, the block decks and scripts of the model and calibration benches, and the sine fit |
 | rtl/ | the calibration logic |
