@@ -79,9 +79,10 @@ clean:
 
 # crossings outside CI, recorded in doc/crossings.rst
 CROSSING_CORNERS := slow_hot fast_cold fast_hot_low slow_bcs fast_wcs
-CROSSING_BENCHES := bias refgen tgate comparator clockgen trim_dac ota1_loop ota2_loop ota1_noise trim startup
+CROSSING_BENCHES := bias refgen tgate comparator clockgen trim_dac ota1_loop ota2_loop ota1_noise trim trim_settled startup
 CROSSING_RUNS := $(foreach corner,$(CROSSING_CORNERS),$(foreach bench,$(CROSSING_BENCHES),$(bench).$(corner)))
 CROSSING_RUNS += $(foreach corner,tt fast_hot,swing_positive.$(corner) swing_negative.$(corner))
+CROSSING_RUNS += $(foreach corner,tt slow_cold fast_hot,trim_settled.$(corner))
 RZ_CORNERS := tt slow_cold fast_hot $(CROSSING_CORNERS)
 CROSSING_RUNS += $(foreach corner,tt slow_cold fast_hot,ota1_loop.$(corner))
 CROSSING_RUNS += $(RZ_CORNERS:%=ota1_loop_fixed_rz.%)

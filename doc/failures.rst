@@ -286,7 +286,9 @@ Second op-amp slew under its budget line
 Planted DAC fault not seen by the calibration bench
    The first fault aimed at the model swapped the trim DAC outputs in ota1's netlist and layout alike, and the CI run on a clean clone reported that no item of offset_after_calibration went from pass to fail.
    The calibration bench reads the offset table from the ota1 fixture, which takes ota1 apart to break the loops and wires the trim DAC itself, so ota1's own wiring of the DAC reaches only the whole-modulator benches.
-   The fault stays as a listed miss, and a second fault swaps the gates of each steering pair inside the DAC, schematic and layout alike, which the calibration bench fails at -17.96 mV (code 63) at tt.
+   The fault stood as a listed miss, and a second fault swaps the gates of each steering pair inside the DAC, schematic and layout alike, which the calibration bench fails at -17.96 mV (code 63) at tt.
+   Fix: the trim and calibration benches drive ota1 as it is wired, trim DAC included, and tie its CMFB control node by its flattened name.
+   The first fault is now aimed at trim_range_high, which reads -17.7, -19.8 and -16.5 mV under it at tt, slow_cold and fast_hot on the extracted layout, and the calibration bench fails it as well (-17.96 mV at tt).
 
 Reversed offset table refused as a failed measurement
    With the steering pairs swapped, the block script stopped on its own check that the offset rises from code 0 to code 63, so the calibration bench exited without a figure, which is no catch.

@@ -55,8 +55,8 @@ let code = (v(t0) + 2 * v(t1) + 4 * v(t2) + 8 * v(t3) + 16 * v(t4) + 32 * v(t5))
 wrdata offsets_sweep.txt code offset cm_error
 
 * A fresh operating point at the last code of the sweep (32) shows that the sweep kept to the
-* same solution after every step of the code. One is enough, since each costs as much as
-* seventy points of the sweep.
+* same solution through every code. One is enough, since each costs about as much as forty
+* points of the sweep.
 alter vgray = 63
 op
 let offset = v(sumn) - v(sump)
