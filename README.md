@@ -74,12 +74,16 @@ Single-thread run time of each bench in the same run, which bounds its CPU time 
 The budget of 200 CPU minutes is exceeded, because a 256-clock record takes 15 to 19 minutes against its 7, which stands open (ci_cpu_budget and modulator_cpu_budget in `signoff/pending`).
 That run also spent 33.7 minutes on two whole-modulator records of the trim direction at codes 0 and 63, which have been removed since.
 The trim and calibration benches have changed since as well, so their lines in the table await the next full run.
-One nominal run of each at tt on the extracted layout, single thread on a shared machine, took these ngspice CPU seconds at commit 5f2a9d3 and now:
+One nominal run of each on the extracted layout, single thread on a shared machine, took these ngspice CPU seconds at commit 5f2a9d3 and now, with the same figures:
 
-| bench | 5f2a9d3 | now |
-|---|---|---|
-| trim (3 operating points, no settling transient) | 36.7 | 3.0 |
-| calibration, offset sweep over 64 codes (one fresh operating point after the sweep instead of three) | 6.4 | 5.6 |
+| bench | tt | slow_cold | fast_hot |
+|---|---|---|---|
+| trim at 5f2a9d3 (settling transient and 3 operating points) | 36.7 | 39.6 | 39.4 |
+| trim now (3 operating points) | 3.0 | 6.3 | 2.0 |
+| calibration offset sweep at 5f2a9d3 (3 fresh operating points after the sweep) | 6.4 | 12.3 | 4.7 |
+| calibration offset sweep now (1 fresh operating point after the sweep) | 5.6 | 8.8 | 4.0 |
+
+A `signoff sim` of the trim bench with all 63 runs (3 corners and 20 samples at each) took 3.1 CPU minutes on two cores.
 
 ## Use
 
