@@ -79,7 +79,7 @@ Printed figures that no locked row holds are marked as printed.
      - trim bench (printed out_cm_mv). The calibration bench fails a sample whose output common mode is more than 50 mV from VCMO at any code (printed cm_error_mv).
        The trim_settled bench of the crossings configuration takes the same operating point, then releases the control-node tie and runs 80 clocks with the CMFB alone.
        On the extracted layout the control node then moves by at most 0.04 mV and the offset by at most 0.2 uV at tt, slow_cold and fast_hot.
-       The output common mode stays within 0.05 mV at tt and slow_cold and rises by 7.4 mV at fast_hot, the drop that the node's leakage leaves across the 10 MOhm tie.
+       The output common mode stays within 0.05 mV at tt and slow_cold and rises by 7.4 mV at fast_hot (7.7 mV at fast_wcs), because at DC the node's leakage (0.85 nA at fast_hot) drops 8.5 mV across the 10 MOhm tie.
    * - 11
      - A start-up bench that ramps the supply kicks the bias out of its zero-current state through the PMOS gate capacitance, so it passes with a dead start-up device.
      - medium
