@@ -17,6 +17,7 @@ save bit vdd vrp vrn vdd#branch vrp#branch vrn#branch xdut.p1 xdut.vcmo xdut.vcm
 + xdut.x1p xdut.x1n xdut.x2p xdut.x2n
 + xdut.xint1.sump xdut.xint1.sumn xdut.xint2.sump xdut.xint2.sumn
 tran 20n 133.5u 0 10n
+rusage all
 .endc
 
 .include decisions.inc

@@ -18,6 +18,7 @@ save bit vdd xdut.p1 xdut.x1p xdut.x1n xdut.x2p xdut.x2n
 + @n.xsource1.nsg13_lv_pmos[vdss] @n.xdriver1.nsg13_lv_nmos[vdss] @n.xcascode1.nsg13_lv_nmos[vdss]
 + @n.xsource2.nsg13_lv_pmos[vdss] @n.xdriver2.nsg13_lv_nmos[vdss] @n.xcascode2.nsg13_lv_nmos[vdss]
 tran 20n 133.5u 0 10n
+rusage all
 .endc
 
 .include decisions.inc

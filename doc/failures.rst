@@ -136,6 +136,46 @@ Whole-modulator records over their CPU budget
    A 25 ns step limit saved 10 % and moved the tt count to 161, so it was not kept.
    Open.
 
+Record cost by event and by device
+   The first 25 us of the tt record (10 reset clocks and 40 more, modulator bench with ``rusage all``, extracted ota1, bias, ota and cmfb) took 82,073 Newton iterations for 17,863 accepted and 4,261 rejected timepoints.
+   On a busy 8-core machine that was 322 CPU seconds, 280 of them in the device loads, 29 in factoring and 6 in solving.
+   An iteration limit of 40 instead of 10 gave the same counts, so no timepoint failed to converge and every rejection came from the truncation error.
+   Of the 358 accepted timepoints a clock, 202 fall in the 12 ns after the rising clock edge (150 of them in the strobe window), 92 in the 12 ns after the falling edge, and 64 in the rest of the clock, where the 10 ns step limit sets the step.
+   The nets that move most at those timepoints are the delay and gating stages of the clock generator, the comparator and the reference switches.
+   The opening of the fl switch 3.6 ns after the rising edge takes 26 timepoints in 0.5 ns, and the closing of fh or fl in phase 2 takes 20, while the reference bond wires ring.
+
+   The record holds 400 MOS devices (clock generator 108, both trim DACs 99, switches 64, second op-amp 48, first op-amp and its CMFB 48, comparator 23, bias 10) and 39 rppd resistors.
+   Each MOS device costs about 8 us an iteration and each rppd about 1.6 us, from a cost probe with linear resistors in place of the rppd (316.5 against 321.6 CPU seconds).
+   Joining resistor legs therefore saves under 2 %.
+   Replacing the second trim DAC by one 63-unit mirror would remove about 47 MOS devices and 13 rppd, near 10 % of the run (an estimate from these costs, not run).
+
+   Each change below ran the same 25 us beside the unchanged deck.
+
+   =========================================  ==========  ========  =======  ==============================
+   change                                     iterations  rejected  CPU s    result
+   =========================================  ==========  ========  =======  ==============================
+   none                                       82,073      4,261     321.6
+   KLU solver                                 82,114      4,258     303.7    kept
+   trapezoidal rule                           58,756      2,435     232.1    rings, not kept
+   trapezoidal rule, xmu 0.4                  53,058      1,810     242.3    record departs, not kept
+   breakpoints every 0.5 ns                   77,414      4,567     301.3    0.2 ns steps, not kept
+   trapezoidal, breakpoints every 0.5 ns      53,295      2,545     232.0    rings, not kept
+   LC tank driven by p1, no breakpoints       84,568      6,795     312.7    not kept
+   Gear order up to 3                         82,058      4,262     319.0    no effect
+   iteration limit 40                         82,073      4,261     343.1    no effect
+   =========================================  ==========  ========  =======  ==============================
+
+   Under the trapezoidal rule the summing nodes of the first integrator ring about 16 ns into phase 2, while the step grows from 1 to 10 ns.
+   There successive steps alternate in sign by 1 to 2 mV (33 such runs in 40 clocks, none under Gear).
+   x2 at the strobes then differs from the Gear run by up to 0.64 mV, which is as large as the decision errors that the step control must exclude.
+   With xmu at 0.4 the record leaves the Gear run altogether (13 of 40 decisions differ, x1 by up to 279 mV at a strobe).
+   Breakpoints every 0.5 ns let the step in the strobe window reach 0.2 ns, close to the 0.23 ns that stepped over a regeneration at slow_cold.
+   A parallel LC tank that p1 drives through a transconductance kept the step short after each strobe, but it was rejected more often than it saved.
+
+   Fix: the whole-modulator benches use the KLU solver, which saved 5.6 % at tt.
+   With it the modulator bench counts 160, 161 and 160 ones at tt, slow_cold and fast_hot with no decision against x2, 0.322 mW at tt, and the same reset and release rows, in 1572, 1435 and 1527 CPU seconds.
+   Open: the record still takes about 25 CPU minutes on the busy machine.
+
 Reset leaves the output common mode off VCMO
    With the common-mode loop open in reset, the outputs of the first op-amp sat 427 mV above VCMO at tt, 539 mV below it at slow_cold and 671 mV above it at fast_hot, and those of the second op-amp 498 to 681 mV above it (modulator bench).
    After release the first summing node needed 18 to 22 clocks, and the second 9 to 14, to stay within 10 mV of VCMI.
