@@ -157,7 +157,7 @@ Record cost by event and by device
    none                                       82,073      4,261     321.6
    KLU solver                                 82,114      4,258     303.7    kept
    trapezoidal rule                           58,756      2,435     232.1    rings, not kept
-   trapezoidal rule, xmu 0.4                  53,058      1,810     242.3    record departs, not kept
+   trapezoidal rule, xmu 0.4                  53,058      1,810     242.3    rings, not kept
    breakpoints every 0.5 ns                   77,414      4,567     301.3    0.2 ns steps, not kept
    trapezoidal, breakpoints every 0.5 ns      53,295      2,545     232.0    rings, not kept
    LC tank driven by p1, no breakpoints       84,568      6,795     312.7    not kept
@@ -167,14 +167,25 @@ Record cost by event and by device
 
    Under the trapezoidal rule the summing nodes of the first integrator ring about 16 ns into phase 2, while the step grows from 1 to 10 ns.
    There successive steps alternate in sign by 1 to 2 mV (33 such runs in 40 clocks, none under Gear).
-   x2 at the strobes then differs from the Gear run by up to 0.64 mV, which is as large as the decision errors that the step control must exclude.
-   With xmu at 0.4 the record leaves the Gear run altogether (13 of 40 decisions differ, x1 by up to 279 mV at a strobe).
+   x2 at the strobes then differs from the Gear run by up to 0.64 mV, close to the 1 mV above which a decision against x2 counts as an error.
+   With xmu at 0.4 they still alternate (14 runs in 40 clocks), and x2 at the strobes differs by up to 1.07 mV from a Gear run at a relative tolerance of 1e-4.
    Breakpoints every 0.5 ns let the step in the strobe window reach 0.2 ns, close to the 0.23 ns that stepped over a regeneration at slow_cold.
    A parallel LC tank that p1 drives through a transconductance kept the step short after each strobe, but it was rejected more often than it saved.
 
-   Fix: the whole-modulator benches use the KLU solver, which saved 5.6 % at tt.
-   With it the modulator bench counts 160, 161 and 160 ones at tt, slow_cold and fast_hot with no decision against x2, 0.322 mW at tt, and the same reset and release rows, in 1572, 1435 and 1527 CPU seconds.
+   Fix: the whole-modulator benches use the KLU solver, which saved 5.6 % of the 25 us span and 7.5 % of the startup bench at tt (372.1 against 402.3 CPU seconds, same figures).
+   With it the modulator bench counts 160, 161 and 160 ones at tt, slow_cold and fast_hot with no decision against x2, and its power and reset and release rows equal those of the CI run of the landed deck to three digits.
+   The records took 1572, 1435 and 1527 CPU seconds.
+   swing_positive and swing_negative at slow_cold met their rows with 192 and 65 ones in 1421 and 1430 CPU seconds (1554 for swing_positive as landed, run beside it), and trim_direction_code0 and trim_direction_code63 counted 124 and 130 ones at tt as in the CI run.
    Open: the record still takes about 25 CPU minutes on the busy machine.
+
+First decision of a record made on zero
+   In reset both op-amp outputs are shorted, so the first strobe (0.26 us, just after the supply ramp) meets x2 of exactly 0 V and the comparator resolves it by round-off.
+   The bit then alternates through reset in one of two phases, and the whole record after release follows from that first bit.
+   A change of the numerics can pick the other phase.
+   The modulator deck at tt gave a first bit of 1 as landed, with KLU and under the trapezoidal rule, but 0 with a relative tolerance of 1e-4 and under the trapezoidal rule with xmu 0.4, and x2 at the first strobe after release was then -191 mV instead of +197 mV.
+   swing_positive at slow_cold gave 0 as landed and 1 with KLU, and its x1 and x2 margins moved from 149.6 and 189.9 mV to 163.6 and 208.6 mV with the same 192 ones.
+   Counts stay within one, but the swing extremes follow the sequence of bits, and two records can only be compared point by point when their first bits agree.
+   Not changed, since the effect stays within the rows.
 
 Reset leaves the output common mode off VCMO
    With the common-mode loop open in reset, the outputs of the first op-amp sat 427 mV above VCMO at tt, 539 mV below it at slow_cold and 671 mV above it at fast_hot, and those of the second op-amp 498 to 681 mV above it (modulator bench).
