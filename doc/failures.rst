@@ -140,9 +140,20 @@ Record cost by event and by device
    The first 25 us of the tt record (10 reset clocks and 40 more, modulator bench with ``rusage all``, extracted ota1, bias, ota and cmfb) took 82,073 Newton iterations for 17,863 accepted and 4,261 rejected timepoints.
    On a busy 8-core machine that was 322 CPU seconds, 280 of them in the device loads, 29 in factoring and 6 in solving.
    An iteration limit of 40 instead of 10 gave the same counts, so no timepoint failed to converge and every rejection came from the truncation error.
-   Of the 358 accepted timepoints a clock, 202 fall in the 12 ns after the rising clock edge (150 of them in the strobe window), 92 in the 12 ns after the falling edge, and 64 in the rest of the clock, where the 10 ns step limit sets the step.
+   The same deck stopped at points inside the eleventh clock after release gave each part of that clock its share.
+
+   =================================================================  ==========  ========  ========
+   part of the clock                                                  iterations  accepted  rejected
+   =================================================================  ==========  ========  ========
+   0 to 4 ns after the rising edge (p2 and p2d fall, fl or fh opens)  364         55        30
+   4 to 12.5 ns (strobe window, p1 rises, comparator decides)         525         150       12
+   250 to 262.5 ns (p1 falls, p2 rises, fh or fl closes)              630         96        42
+   rest of the clock                                                  166         65        4
+   =================================================================  ==========  ========  ========
+
    The nets that move most at those timepoints are the delay and gating stages of the clock generator, the comparator and the reference switches.
    The opening of the fl switch 3.6 ns after the rising edge takes 26 timepoints in 0.5 ns, and the closing of fh or fl in phase 2 takes 20, while the reference bond wires ring.
+   Outside the edges the 10 ns step limit sets the step.
 
    The record holds 400 MOS devices (clock generator 108, both trim DACs 99, switches 64, second op-amp 48, first op-amp and its CMFB 48, comparator 23, bias 10) and 39 rppd resistors.
    Each MOS device costs about 8 us an iteration and each rppd about 1.6 us, from a cost probe with linear resistors in place of the rppd (316.5 against 321.6 CPU seconds).
