@@ -180,6 +180,7 @@ Record cost by event and by device
    There successive steps alternate in sign by 1 to 2 mV (33 such runs in 40 clocks, none under Gear).
    x2 at the strobes then differs from the Gear run by up to 0.64 mV, close to the 1 mV above which a decision against x2 counts as an error.
    With xmu at 0.4 they still alternate (14 runs in 40 clocks), and x2 at the strobes differs by up to 1.07 mV from a Gear run at a relative tolerance of 1e-4.
+   Whole records under the trapezoidal rule with KLU still counted 160, 161 and 160 ones at tt, slow_cold and fast_hot with no decision against x2, in 1069, 1091 and 1145 CPU seconds, and the output common modes late in reset moved by up to 1.1 mV.
    Breakpoints every 0.5 ns let the step in the strobe window reach 0.2 ns, close to the 0.23 ns that stepped over a regeneration at slow_cold.
    A parallel LC tank that p1 drives through a transconductance kept the step short after each strobe, but it was rejected more often than it saved.
 
