@@ -136,6 +136,69 @@ Whole-modulator records over their CPU budget
    A 25 ns step limit saved 10 % and moved the tt count to 161, so it was not kept.
    Open.
 
+Record cost by event and by device
+   The first 25 us of the tt record (10 reset clocks and 40 more, modulator bench with ``rusage all``, extracted ota1, bias, ota and cmfb) took 82,073 Newton iterations for 17,863 accepted and 4,261 rejected timepoints.
+   On a busy 8-core machine that was 322 CPU seconds, 280 of them in the device loads, 29 in factoring and 6 in solving.
+   An iteration limit of 40 instead of 10 gave the same counts, so no timepoint failed to converge and every rejection came from the truncation error.
+   The same deck stopped at points inside the eleventh clock after release gave each part of that clock its share.
+
+   =================================================================  ==========  ========  ========
+   part of the clock                                                  iterations  accepted  rejected
+   =================================================================  ==========  ========  ========
+   0 to 4 ns after the rising edge (p2 and p2d fall, fl or fh opens)  364         55        30
+   4 to 12.5 ns (strobe window, p1 rises, comparator decides)         525         150       12
+   250 to 262.5 ns (p1 falls, p2 rises, fh or fl closes)              630         96        42
+   rest of the clock                                                  166         65        4
+   =================================================================  ==========  ========  ========
+
+   The nets that move most at those timepoints are the delay and gating stages of the clock generator, the comparator and the reference switches.
+   The opening of the fl switch 3.6 ns after the rising edge takes 26 timepoints in 0.5 ns, and the closing of fh or fl in phase 2 takes 20, while the reference bond wires ring.
+   Outside the edges the 10 ns step limit sets the step.
+
+   The record holds 400 MOS devices (clock generator 108, both trim DACs 99, switches 64, second op-amp 48, first op-amp and its CMFB 48, comparator 23, bias 10) and 39 rppd resistors.
+   Each MOS device costs about 8 us an iteration and each rppd about 1.6 us, from a cost probe with linear resistors in place of the rppd (316.5 against 321.6 CPU seconds).
+   Joining resistor legs therefore saves under 2 %.
+   Replacing the second trim DAC by one 63-unit mirror would remove about 47 MOS devices and 13 rppd, near 10 % of the run (an estimate from these costs, not run).
+
+   Each change below ran the same 25 us beside the unchanged deck.
+
+   =========================================  ==========  ========  =======  ==============================
+   change                                     iterations  rejected  CPU s    result
+   =========================================  ==========  ========  =======  ==============================
+   none                                       82,073      4,261     321.6
+   KLU solver                                 82,114      4,258     303.7    kept
+   trapezoidal rule                           58,756      2,435     232.1    rings, not kept
+   trapezoidal rule, xmu 0.4                  53,058      1,810     242.3    rings, not kept
+   breakpoints every 0.5 ns                   77,414      4,567     301.3    0.2 ns steps, not kept
+   trapezoidal, breakpoints every 0.5 ns      53,295      2,545     232.0    rings, not kept
+   LC tank driven by p1, no breakpoints       84,568      6,795     312.7    not kept
+   Gear order up to 3                         82,058      4,262     319.0    no effect
+   iteration limit 40                         82,073      4,261     343.1    no effect
+   =========================================  ==========  ========  =======  ==============================
+
+   Under the trapezoidal rule the summing nodes of the first integrator ring about 16 ns into phase 2, while the step grows from 1 to 10 ns.
+   There successive steps alternate in sign by 1 to 2 mV (33 such runs in 40 clocks, none under Gear).
+   x2 at the strobes then differs from the Gear run by up to 0.64 mV, close to the 1 mV above which a decision against x2 counts as an error.
+   With xmu at 0.4 they still alternate (14 runs in 40 clocks), and x2 at the strobes differs by up to 1.07 mV from a Gear run at a relative tolerance of 1e-4.
+   Whole records under the trapezoidal rule with KLU still counted 160, 161 and 160 ones at tt, slow_cold and fast_hot with no decision against x2, in 1069, 1091 and 1145 CPU seconds, and the output common modes late in reset moved by up to 1.1 mV.
+   Breakpoints every 0.5 ns let the step in the strobe window reach 0.2 ns, close to the 0.23 ns that stepped over a regeneration at slow_cold.
+   A parallel LC tank that p1 drives through a transconductance kept the step short after each strobe, but it was rejected more often than it saved.
+
+   Fix: the whole-modulator benches use the KLU solver, which saved 5.6 % of the 25 us span and 7.5 % of the startup bench at tt (372.1 against 402.3 CPU seconds, same figures).
+   With it the modulator bench counts 160, 161 and 160 ones at tt, slow_cold and fast_hot with no decision against x2, and its power and reset and release rows equal those of the CI run of the landed deck to three digits.
+   The records took 1572, 1435 and 1527 CPU seconds.
+   swing_positive and swing_negative at slow_cold met their rows with 192 and 65 ones in 1421 and 1430 CPU seconds (1554 for swing_positive as landed, run beside it), and trim_direction_code0 and trim_direction_code63 counted 124 and 130 ones at tt as in the CI run.
+   Open: the record still takes about 25 CPU minutes on the busy machine.
+
+First decision of a record made on zero
+   In reset both op-amp outputs are shorted, so the first strobe (0.26 us, just after the supply ramp) meets x2 of exactly 0 V and the comparator resolves it by round-off.
+   The bit then alternates through reset in one of two phases, and the whole record after release follows from that first bit.
+   A change of the numerics can pick the other phase.
+   The modulator deck at tt gave a first bit of 1 as landed, with KLU and under the trapezoidal rule, but 0 with a relative tolerance of 1e-4 and under the trapezoidal rule with xmu 0.4, and x2 at the first strobe after release was then -191 mV instead of +197 mV.
+   swing_positive at slow_cold gave 0 as landed and 1 with KLU, and its x1 and x2 margins moved from 149.6 and 189.9 mV to 163.6 and 208.6 mV with the same 192 ones.
+   Counts stay within one, but the swing extremes follow the sequence of bits, and two records can only be compared point by point when their first bits agree.
+   Not changed, since the effect stays within the rows.
+
 Reset leaves the output common mode off VCMO
    With the common-mode loop open in reset, the outputs of the first op-amp sat 427 mV above VCMO at tt, 539 mV below it at slow_cold and 671 mV above it at fast_hot, and those of the second op-amp 498 to 681 mV above it (modulator bench).
    After release the first summing node needed 18 to 22 clocks, and the second 9 to 14, to stay within 10 mV of VCMI.
