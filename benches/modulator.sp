@@ -6,6 +6,7 @@ ALAMID modulator, +0.2 V differential input, 256-clock record after reset
 .include ../netlist/modulator.sp
 .include modulator_drive.inc
 .include strobe_steps.inc
+.include strobe_window.inc
 
 .param vin=0.2
 .param cal=0
@@ -17,6 +18,7 @@ save bit vdd vrp vrn vdd#branch vrp#branch vrn#branch xdut.p1 xdut.vcmo xdut.vcm
 + xdut.x1p xdut.x1n xdut.x2p xdut.x2n
 + xdut.xint1.sump xdut.xint1.sumn xdut.xint2.sump xdut.xint2.sumn
 tran 20n 133.5u 0 10n
+rusage all
 .endc
 
 .include decisions.inc

@@ -55,6 +55,7 @@ set num_threads=1
 save vdd xbias.degen xdut.xbias.degen xdut.x1p xdut.x1n xdut.x2p xdut.x2n
 + xdut.xint1.sump xdut.xint1.sumn xdut.xint2.sump xdut.xint2.sumn xdut.vcmo xdut.vcmi
 tran 20n 34u 0 10n
+rusage all
 
 * output common modes in the last phase 1 before release
 let cm1_reset = (v(xdut.x1p) + v(xdut.x1n)) / 2 - v(xdut.vcmo)

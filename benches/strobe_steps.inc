@@ -1,10 +1,11 @@
 .option method=gear reltol=1e-3 pivrel=1e-2
 
-* Breakpoints every 0.25 ns from 4 to 10.5 ns after each rising clock edge. Phase 1 reaches
-* half the supply 4.4 ns after the edge at fast_hot and 7.4 ns at slow_cold, and the bit has
-* settled 1.6 ns later with 0.2 mV at the input. ngspice never steps across a breakpoint and
-* restarts at a tenth of the spacing after each one, so the StrongARM regenerates under steps
-* of at most 0.1 ns. Elsewhere the step follows the truncation error at the default tolerance.
+* Breakpoints every 0.25 ns from 4 to 10.5 ns after each rising clock edge, where phase 1
+* crosses half the supply and the comparator regenerates at every corner. ngspice never steps
+* across a breakpoint and restarts at a tenth of the spacing after each one, so the StrongARM
+* regenerates under steps of at most 0.1 ns. Elsewhere the step follows the truncation error
+* at the default tolerance. The records narrow this window to their corner (strobe_window.inc);
+* the startup deck keeps it, since its supply is still ramping when the window would be read.
 vstrobe strobe_steps 0 pwl(0 0
 + 4n 0 4.25n 0 4.5n 0 4.75n 0 5n 0 5.25n 0 5.5n 0 5.75n 0 6n 0
 + 6.25n 0 6.5n 0 6.75n 0 7n 0 7.25n 0 7.5n 0 7.75n 0 8n 0 8.25n 0

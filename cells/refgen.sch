@@ -87,4 +87,29 @@ C {sg13g2_pr/cap_cmim.sym} 500 -50 0 0 {name=C12 model=cap_cmim w=40u l=40u m=1 
 C {lab_pin.sym} 500 -80 0 1 {name=l49 lab=vcmo}
 C {lab_pin.sym} 500 -20 0 1 {name=l50 lab=vss}
 T {10 pF for bottom plates and cmfb} 200 -110 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 600 -50 0 0 {name=C13 model=cap_cmim w=40u l=40u m=1 spiceprefix=X}
+C {lab_pin.sym} 600 -80 0 1 {name=l51 lab=vrefp}
+C {lab_pin.sym} 600 -20 0 1 {name=l52 lab=vss}
+C {sg13g2_pr/cap_cmim.sym} 600 150 0 0 {name=C17 model=cap_cmim w=40u l=40u m=1 spiceprefix=X}
+C {lab_pin.sym} 600 120 0 1 {name=l53 lab=vrefn}
+C {lab_pin.sym} 600 180 0 1 {name=l54 lab=vss}
+C {sg13g2_pr/cap_cmim.sym} 700 -50 0 0 {name=C14 model=cap_cmim w=40u l=40u m=1 spiceprefix=X}
+C {lab_pin.sym} 700 -80 0 1 {name=l55 lab=vrefp}
+C {lab_pin.sym} 700 -20 0 1 {name=l56 lab=vss}
+C {sg13g2_pr/cap_cmim.sym} 700 150 0 0 {name=C18 model=cap_cmim w=40u l=40u m=1 spiceprefix=X}
+C {lab_pin.sym} 700 120 0 1 {name=l57 lab=vrefn}
+C {lab_pin.sym} 700 180 0 1 {name=l58 lab=vss}
+C {sg13g2_pr/cap_cmim.sym} 800 -50 0 0 {name=C15 model=cap_cmim w=40u l=40u m=1 spiceprefix=X}
+C {lab_pin.sym} 800 -80 0 1 {name=l59 lab=vrefp}
+C {lab_pin.sym} 800 -20 0 1 {name=l60 lab=vss}
+C {sg13g2_pr/cap_cmim.sym} 800 150 0 0 {name=C19 model=cap_cmim w=40u l=40u m=1 spiceprefix=X}
+C {lab_pin.sym} 800 120 0 1 {name=l61 lab=vrefn}
+C {lab_pin.sym} 800 180 0 1 {name=l62 lab=vss}
+C {sg13g2_pr/cap_cmim.sym} 900 -50 0 0 {name=C16 model=cap_cmim w=40u l=40u m=1 spiceprefix=X}
+C {lab_pin.sym} 900 -80 0 1 {name=l63 lab=vrefp}
+C {lab_pin.sym} 900 -20 0 1 {name=l64 lab=vss}
+C {sg13g2_pr/cap_cmim.sym} 900 150 0 0 {name=C20 model=cap_cmim w=40u l=40u m=1 spiceprefix=X}
+C {lab_pin.sym} 900 120 0 1 {name=l65 lab=vrefn}
+C {lab_pin.sym} 900 180 0 1 {name=l66 lab=vss}
+T {10 pF a reference, damps the bond wire at each switch edge} 600 -110 0 0 0.2 0.2 {}
 T {typed out by cells/refgen.tcl, edit that file} -400 -280 0 0 0.2 0.2 {}

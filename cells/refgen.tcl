@@ -24,4 +24,10 @@ for {set i 0} {$i < 4} {incr i} {
 }
 text 200 -110 {10 pF for bottom plates and cmfb}
 
+for {set i 0} {$i < 4} {incr i} {
+    device cap C[expr {$i + 13}] [expr {600 + 100 * $i}] -50 {c0 vrefp c1 vss} {w 40u l 40u}
+    device cap C[expr {$i + 17}] [expr {600 + 100 * $i}] 150 {c0 vrefn c1 vss} {w 40u l 40u}
+}
+text 600 -110 {10 pF a reference, damps the bond wire at each switch edge}
+
 save
