@@ -6,6 +6,7 @@ ALAMID modulator, +0.2 V differential input, 256-clock record after reset
 .include ../netlist/modulator.sp
 .include modulator_drive.inc
 .include strobe_steps.inc
+.include strobe_window.inc
 
 .param vin=0.2
 .param cal=0

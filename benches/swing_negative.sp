@@ -6,6 +6,7 @@ ALAMID modulator swing, -0.4 V differential input, 256-clock record after reset
 .include ../netlist/modulator.sp
 .include modulator_drive.inc
 .include strobe_steps.inc
+.include strobe_window.inc
 .include swing_replica.inc
 
 .param vin=-0.4
