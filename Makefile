@@ -45,8 +45,13 @@ build/layout/%.sim.spice: build/layout/%.gds layout/merge_fingers.tcl layout/ext
 	signoff extract layout/extract.toml $*
 	tclsh layout/merge_fingers.tcl build/extracted/$*.spice $@
 
-main: cells
-	signoff sim signoff/alamid.toml modulator --corner tt
+# the whole modulator at tt: the transistor record, the block runs and the model
+HEADLINE := (density|power_mw|decision_errors|sndr_db|ones_error|x1_rms_error_mv|x2_rms_error_mv)
+main: cells layout
+	@mkdir -p build/main
+	signoff sim signoff/alamid.toml modulator --corner tt --out build/main/run > build/main/sim.log 2>&1 \
+	  || { cat build/main/sim.log; exit 1; }
+	@grep -E '^$(HEADLINE) = ' build/main/run/spec/modulator/tt/command.log
 
 rules-test:
 	@test -n "$(PYTHON_EXE)" || { echo "PYTHON_EXE must name a Python with the klayout module"; exit 1; }
@@ -134,3 +139,20 @@ datasheet:
 	signoff sim signoff/ota1.toml ota1_loop --schematic --out build/datasheet/ota1_schematic
 	tclsh doc/results.tcl "$(RUN)" build/signoff/alamid build/signoff/ota1 build/datasheet/ota1_schematic
 	tclsh doc/plots.tcl build/signoff/alamid
+
+# model errors outside CI: each patch in a copy of the tree, the whole modulator bench at tt;
+# a model error must fail model_x1_agreement or model_x2_agreement (recorded in doc/failures.rst)
+MODEL_ERRORS := model_gain_low model_bandwidth_low
+
+.PHONY: model-errors
+model-errors: $(MODEL_ERRORS:%=build/model_errors/%.log)
+	@for error in $(MODEL_ERRORS); do \
+	  echo "$$error:"; grep -E 'model_x[12]_agreement|$(HEADLINE)' build/model_errors/$$error.log; \
+	done
+
+build/model_errors/%.log: tests/faults/%.patch
+	rm -rf build/model_errors/$* && mkdir -p build/model_errors/$*
+	tar --exclude=./build --exclude=./.git -cf - . | tar -xf - -C build/model_errors/$*
+	patch -d build/model_errors/$* -p1 < $<
+	$(MAKE) -C build/model_errors/$* cells layout
+	-cd build/model_errors/$* && signoff sim signoff/alamid.toml modulator --corner tt --out build/run > ../$*.log 2>&1

@@ -39,7 +39,7 @@ Printed figures that no locked row holds are marked as printed.
      - At fast_hot the MIM is 10% low, so kT/C of a 1 pF sampling capacitor and the quantization noise leave less than 1 dB for everything else.
      - medium
      - Cs1 is 1.2 pF and Ci1 is 4.8 pF, the band is fs/256, and distortion has its own line in the noise budget.
-     - The model bench prints each line of the noise budget beside sndr_db at every corner.
+     - The modulator bench prints each line of the noise budget beside sndr_db at every corner.
        The sndr row misses at fast_hot (79.36 dB), open with the op-amp noise of case 22.
    * - 5
      - Cd2 reset to VCMO on both plates brings common-mode charge into the second summing node every clock and leaves the second op-amp's tail 0.15 V at slow_cold.
@@ -166,9 +166,9 @@ The fixes and figures in this table come from schematic runs of the named benche
      - A DC input swings less than the sine it stands for, and the negative side was never driven.
      - medium
      - Swing benches at +0.4 V and -0.4 V with 80 mV (x1) and 150 mV (x2) to spare.
-     - The swing rows of case 18, and the model bench's rows sine_x1_margin and sine_x2_margin on the peaks of the -6 dBFS sine against the ranges of its block runs.
+     - The swing rows of case 18, and the modulator bench's rows sine_x1_margin and sine_x2_margin on the peaks of the -6 dBFS sine against the ranges of its block runs.
    * - 24
      - The noise budget keeps 1 dB of the 80 dB row for the scatter of a fitted record, taken as about 0.3 dB, but an ideal loop driven at exactly 1 kHz (fs/2000) falls into patterns that depend on its start state and scatters by 1.2 dB (one sigma), and by 0.5 to 0.85 dB at 65536 samples at other frequencies.
      - medium
-     - The model bench drives 65 cycles in 2^17 samples (991.8 Hz) after 1024 clocks of start-up, where the ideal loop scatters by 0.40 dB.
-     - The bit-path case of the sine-fit tests holds the ideal loop at this record within 84 to 86 dB, and the model bench prints sqnr_db beside sndr_db at every corner (printed).
+     - The modulator bench drives the model with 65 cycles in 2^17 samples (991.8 Hz) after 1024 clocks of start-up, where the ideal loop scatters by 0.40 dB.
+     - The bit-path case of the sine-fit tests holds the ideal loop at this record within 84 to 86 dB, and the modulator bench prints sqnr_db beside sndr_db at every corner (printed).

@@ -270,7 +270,7 @@ Model read none of its parameters
 
 Model SNDR scattered with the start state
    The ideal loop at exactly 1 kHz (fs/2000) fell into repeating patterns that depend on its start state, and its SNDR scattered by 1.2 dB (one sigma) from seed to seed, more than the 1 dB that the noise budget keeps for the scatter of a fitted record.
-   Fix: the model bench uses 65 cycles in 2^17 samples (991.8 Hz) after 1024 clocks of start-up, where the ideal loop scatters by 0.40 dB.
+   Fix: the model runs 65 cycles in 2^17 samples (991.8 Hz) after 1024 clocks of start-up, where the ideal loop scatters by 0.40 dB.
 
 SNDR under 80 dB at fast_hot
    The model bench reads 79.36 dB at fast_hot, 80.34 dB at tt and 80.83 dB at slow_cold, with the first op-amp's noise estimated from .noise at 234 uV2 white and 214 uV2 flicker in the band at fast_hot, against budget lines of 60 and 30.

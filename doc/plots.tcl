@@ -63,7 +63,7 @@ foreach corner $corners {
 }
 
 # output spectrum at -6 dBFS
-set spectrum [need [file join $spec model $worst spectrum.txt]]
+set spectrum [need [file join $spec modulator $worst spectrum.txt]]
 gnuplot spectrum "
 set title 'Model output spectrum, -6 dBFS at 991.8 Hz, $worst (SNDR [format %.1f $lowest] dB, noise from .noise)'
 set logscale x
@@ -76,7 +76,7 @@ plot '$spectrum' using 1:2 with lines lw 1 title 'bitstream'
 "
 
 # SNDR against input level, model at the worst corner
-set params [need [file join $spec model $worst params.txt]]
+set params [need [file join $spec modulator $worst params.txt]]
 set binary [file join $work model.vvp]
 set record 131072
 set skip 1024

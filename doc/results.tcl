@@ -11,9 +11,8 @@ if {[llength $argv] != 4} {
 lassign $argv label alamid_run ota1_run schematic_run
 set corners {tt slow_cold fast_hot}
 
-# source of each bench's figures
+# source of each bench's figures, and of the modulator bench's model figures
 set sources {
-    model {model}
     calibration {model, offsets from the layout}
     cal_logic {logic, Icarus}
     cal_flow {logic, routed}
@@ -21,6 +20,13 @@ set sources {
     ota2_loop mixed modulator mixed startup mixed
     swing_positive mixed swing_negative mixed trim_direction_code0 mixed trim_direction_code63 mixed
     comparator schematic comparator_offset schematic clockgen schematic refgen schematic tgate schematic
+}
+set figure_sources {
+    modulator.sndr_db model modulator.sfdr_db model
+    modulator.x1_margin_mv model modulator.x2_margin_mv model
+    modulator.slew1_v_per_us model modulator.slew2_v_per_us model
+    modulator.ones_error {model, mixed}
+    modulator.x1_rms_error_mv {model, mixed} modulator.x2_rms_error_mv {model, mixed}
 }
 
 proc slurp {path} {
@@ -165,8 +171,13 @@ set rows [rows signoff/alamid.toml]
 foreach row $rows verdict [verdicts $alamid_run $rows] {
     lassign $verdict status worst where
     set name [dict get $row name]
-    set bench [lindex [split [dict get $row figure] .] 0]
-    set source [expr {[dict exists $sources $bench] ? [dict get $sources $bench] : "?"}]
+    set figure [dict get $row figure]
+    set bench [lindex [split $figure .] 0]
+    if {[dict exists $figure_sources $figure]} {
+        set source [dict get $figure_sources $figure]
+    } else {
+        set source [expr {[dict exists $sources $bench] ? [dict get $sources $bench] : "?"}]
+    }
     set line [list [dict get $row about] [limit $row] $source]
     foreach corner $corners {
         lappend line [cell $table $name $corner]
@@ -199,11 +210,11 @@ foreach row [rows signoff/ota1.toml] {
 set opamp [grid {row limit "tt schematic" "tt layout" "slow_cold schematic" "slow_cold layout"
     "fast_hot schematic" "fast_hot layout"} $lines]
 
-# noise budget in the band from the model bench's own figures, in uV2 at the input
+# noise budget in the band from the modulator bench's own figures, in uV2 at the input
 proc printed {run corner name} {
-    set text [slurp [file join $run spec model $corner command.log]]
+    set text [slurp [file join $run spec modulator $corner command.log]]
     if {![regexp -line "^$name = (\\S+)\$" $text -> value] || ![string is double -strict $value]} {
-        puts stderr "results: no $name in the model bench log at $corner"
+        puts stderr "results: no $name in the modulator bench log at $corner"
         exit 1
     }
     return $value

@@ -70,6 +70,7 @@ module alamid_model (
   real flicker_state [1:2][0:FLICKER_POLES-1];
   real flicker_pole [0:FLICKER_POLES-1];
   real flicker_weight [0:FLICKER_POLES-1];
+  real flicker_drive [0:FLICKER_POLES-1];
 
   function automatic real gaussian();
     real u1, u2;
@@ -106,11 +107,12 @@ module alamid_model (
   // node error e from the gain table. A few fixed-point passes converge, since e is small.
   function automatic real transfer(input real start, input real charge, input real feedback,
                                    input integer stage);
-    real target;
+    real target, start_error;
     integer pass;
     target = start + charge;
+    start_error = error_at(start, stage);
     for (pass = 0; pass < 4; pass++)
-      target = start + charge + error_at(start, stage) - (1.0 + feedback) * error_at(target, stage);
+      target = start + charge + start_error - (1.0 + feedback) * error_at(target, stage);
     return target;
   endfunction
 
@@ -144,7 +146,7 @@ module alamid_model (
     total = 0.0;
     for (i = 0; i < FLICKER_POLES; i++) begin
       flicker_state[stage][i] = flicker_pole[i] * flicker_state[stage][i]
-        + $sqrt(1.0 - flicker_pole[i] * flicker_pole[i]) * flicker_weight[i] * gaussian();
+        + flicker_drive[i] * gaussian();
       total += flicker_state[stage][i];
     end
     return total;
@@ -245,6 +247,7 @@ module alamid_model (
     end
     for (i = 0; i < FLICKER_POLES; i++) begin
       flicker_weight[i] = $sqrt((1.0 / frequency) / sum * PI / 2.0);
+      flicker_drive[i] = $sqrt(1.0 - flicker_pole[i] * flicker_pole[i]) * flicker_weight[i];
       flicker_state[1][i] = 0.0;
       flicker_state[2][i] = 0.0;
     end

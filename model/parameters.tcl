@@ -1,5 +1,5 @@
 #!/usr/bin/env tclsh
-# usage: tclsh model/parameters.tcl ?-offsets-only? ?DIR?
+# usage: tclsh model/parameters.tcl ?-offsets-only|-init-only? ?DIR?
 
 set root [file normalize [file join [file dirname [info script]] ..]]
 set blocks [file join $root model blocks]
@@ -13,12 +13,15 @@ proc fail {message} {
 
 # arguments and environment
 set offsets_only 0
+set init_only 0
 set dir ""
 foreach argument $argv {
     if {$argument eq "-offsets-only"} {
         set offsets_only 1
+    } elseif {$argument eq "-init-only"} {
+        set init_only 1
     } elseif {[string match -* $argument] || $dir ne ""} {
-        fail "usage: tclsh model/parameters.tcl ?-offsets-only? ?DIR?"
+        fail "usage: tclsh model/parameters.tcl ?-offsets-only|-init-only? ?DIR?"
     } else {
         set dir $argument
     }
@@ -76,6 +79,9 @@ foreach library [lsort [glob -directory $osdi *.osdi]] {
 }
 close $file
 set env(SPICE_USERINIT_DIR) $init_dir
+if {$init_only} {
+    exit 0
+}
 
 proc child_ticks {} {
     set file [open /proc/self/stat]

@@ -82,7 +82,7 @@ It also needs `signoff`, the sign-off command installed on the design machines.
 `signoff` judges the benches against the locked limits in `signoff/alamid.limits.toml`.
 Only SIGNOFF PASS on its last line is signed off. SIGNOFF OPEN means that all that failed is on the list of open items in `signoff/pending`.
 
-Build the cells and run the main job, the whole modulator at the typical corner:
+Build the cells and run the main job, the modulator bench at the typical corner, which prints its headline figures (density, power, decisions against x2, SNDR and the model's agreement):
 
     make main
 
@@ -90,7 +90,7 @@ Run the tests, as CI does:
 
     make test
 
-`make test` netlists every schematic from source into `build/`, draws and extracts the drawn cells (`make layout`), runs the tests of the layout rule script and then the script on `build/layout/ota1.gds`, runs the tests of the sine fit and of the model's block measurements, prints `signoff/pending`, and runs `signoff run` on both configurations: `signoff/ota1.toml` (kind analog, the first op-amp, with DRC, LVS and its rows on the extracted cells) and `signoff/alamid.toml` (every bench at tt, slow_cold and fast_hot, the model, the calibration and the calibration logic with its flow).
+`make test` netlists every schematic from source into `build/`, draws and extracts the drawn cells (`make layout`), runs the tests of the layout rule script and then the script on `build/layout/ota1.gds`, runs the tests of the sine fit and of the model's block measurements, prints `signoff/pending`, and runs `signoff run` on both configurations: `signoff/ota1.toml` (kind analog, the first op-amp, with DRC, LVS and its rows on the extracted cells) and `signoff/alamid.toml` (every bench at tt, slow_cold and fast_hot, the modulator with its model, the calibration and the calibration logic with its flow).
 
 After `make test`, `make datasheet RUN="..."` rewrites the result tables of the datasheet and its plots from that run. It needs gnuplot (`apt-get install gnuplot-nox`) and rsvg-convert (`apt-get install librsvg2-bin`), which CI does not use.
 
@@ -100,9 +100,17 @@ After `make test`, `make datasheet RUN="..."` rewrites the result tables of the 
 Noise enters as seeded samples: kT/C of the sampling capacitors, the op-amps' white noise through their closed-loop bandwidth, and their flicker noise from a bank of first-order sections an octave apart.
 The op-amp noise densities come from .noise, so every noise figure of the model is an estimate.
 
-The `model` bench (`model/bench.tcl`) takes every parameter from block simulations of the same cells at the same corner, run by `model/parameters.tcl` with the decks in `model/blocks/` on the cells that signoff supplies, and writes them into its run folder.
-It then runs the model on a -6 dBFS sine of 65 cycles in 2^17 samples (991.8 Hz) after 1024 clocks of start-up, with and without noise, and measures SNDR, SFDR, SNR and THD in fs/256 with the sine fit.
-It also runs the model and the transistor modulator over the same 256-clock record at +0.2 V from reset and prints the difference in ones.
+The `modulator` bench (`model/modulator.tcl`) holds the whole modulator and its model at each corner.
+It first runs the 256-clock transistor record at +0.2 V from reset (`benches/modulator.sp` on the cells that signoff supplies) and prints its ones, density, decisions against x2, reset and release figures, power and the second summing node's common mode.
+The deck also writes the differential x1 and x2 at each of the 256 strobes into the run folder.
+The bench then takes every parameter of the model from block simulations of the same cells at the same corner, run by `model/parameters.tcl` with the decks in `model/blocks/`, and writes them into its run folder.
+It runs the model on a -6 dBFS sine of 65 cycles in 2^17 samples (991.8 Hz) after 1024 clocks of start-up, with and without noise, and measures SNDR, SFDR, SNR and THD in fs/256 with the sine fit.
+Last, the model runs the same +0.2 V record from reset and is compared with the transistors in ones and in the RMS difference of x1 and x2 over the 256 strobes.
+The model's strobe k is the rising clock edge k + 1 after the release of reset, as in the deck, and both series were read side by side to confirm that they line up.
+
+The ones alone cannot show a wrong model, since almost any stable loop counts 160 ± 1 of 256 at +0.2 V.
+`make model-errors` applies each model error of `tests/faults/` (20 dB less gain in both op-amps, or a third of their unity-gain frequencies) to a copy of the tree in `build/model_errors/` and runs the modulator bench there at tt, outside CI.
+Both runs fail the RMS rows, and their figures are in the Design failures document.
 
 The `calibration` bench (`model/calibration.tcl`) measures the first op-amp's offset at all 64 codes on transistors, with both loops closed at DC, for each corner and mismatch sample, fails a sample whose output common mode leaves VCMO by more than 50 mV, and runs the calibration logic on the model with that table.
 
@@ -167,7 +175,7 @@ The script exits with 1 when a figure misses its limit, and with 2 when the GDS 
 | signoff/ | sign-off configurations (alamid, ota1), the locked limits and the list of open items |
 | crossings/ | the configuration of the crossings outside CI, the fixed-rppd variant of the nulling resistor and the report script |
 | layout/ | the Magic scripts of the drawn cells, the rppd marks, the finger merge, the picture, and the script that measures LU.b and the spacing beside wide lines on a drawn GDS |
-| model/ | the real-number model, its testbenches, the block decks and scripts of the model and calibration benches, and the sine fit |
+| model/ | the real-number model, its testbenches, the block decks and the scripts of the modulator and calibration benches, and the sine fit |
 | rtl/ | the calibration logic |
 | flow/ | the flow script of the calibration logic and its configuration |
 | tests/ | planted faults (tests/faults/), test inputs (tests/cases/) and the tests of layout/rules.py, of the sine fit and of the model's block measurements |
