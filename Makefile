@@ -49,9 +49,13 @@ build/layout/%.sim.spice: build/layout/%.gds layout/merge_fingers.tcl layout/ext
 HEADLINE := (density|power_mw|decision_errors|sndr_db|ones_error|x1_rms_error_mv|x2_rms_error_mv)
 main: cells layout
 	@mkdir -p build/main
-	signoff sim signoff/alamid.toml modulator --corner tt --out build/main/run > build/main/sim.log 2>&1 \
-	  || { cat build/main/sim.log; exit 1; }
-	@grep -E '^$(HEADLINE) = ' build/main/run/spec/modulator/tt/command.log
+	@echo "signoff sim signoff/alamid.toml modulator --corner tt, log in build/main/sim.log"
+	@signoff sim signoff/alamid.toml modulator --corner tt --out build/main/run > build/main/sim.log 2>&1; \
+	status=$$?; \
+	grep -E '^$(HEADLINE) = ' build/main/run/spec/modulator/tt/command.log || status=1; \
+	grep -E '^row .*(missed|not measured)' build/main/sim.log; \
+	tail -1 build/main/sim.log; \
+	exit $$status
 
 rules-test:
 	@test -n "$(PYTHON_EXE)" || { echo "PYTHON_EXE must name a Python with the klayout module"; exit 1; }
@@ -65,12 +69,16 @@ sinefit-test:
 parameters-test:
 	tclsh tests/parameters_test.tcl build/parameters_test
 
+.PHONY: follow-test
+follow-test:
+	tclsh tests/follow_test.tcl build/follow_test
+
 # LU.b and wide-line spacing on the drawn first op-amp
 rules: build/layout/ota1.gds
 	@test -n "$(PYTHON_EXE)" || { echo "PYTHON_EXE must name a Python with the klayout module"; exit 1; }
 	$(PYTHON_EXE) layout/rules.py $<
 
-test: cells layout rules-test rules sinefit-test parameters-test
+test: cells layout rules-test rules sinefit-test parameters-test follow-test
 	@echo "open items (signoff/pending):"
 	@cat signoff/pending
 	@status=0; \

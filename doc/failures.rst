@@ -291,3 +291,22 @@ Planted DAC fault not seen by the calibration bench
 Reversed offset table refused as a failed measurement
    With the steering pairs swapped, the block script stopped on its own check that the offset rises from code 0 to code 63, so the calibration bench exited without a figure, which is no catch.
    Fix: the script takes a falling table as a result and checks only that every offset lies within 100 mV, and the calibration on the model shows the reversal.
+
+Ones agreement blind to a wrong model
+   At +0.2 V from reset the model and the transistors both count 160 or 161 of 256, and so do the model with 20 dB less gain in both op-amps and the model with a third of their unity-gain frequencies (tt, same record), so model_agreement passes almost any stable loop.
+   The first comparison of x1 and x2 let the model run free beside the transistor record, and it read 127 mV (x1) and 164 mV (x2) RMS at tt for the model as built.
+   The first step after release was 1.3 mV apart in x1, the second integrator took that up by about 1 mV a clock, and from strobe 15 on (x2 of 3.4 mV in the model against -12.7 mV in the transistors) the two loops took different decisions and x1 and x2 differed by as much as they swing.
+   Fix: the deck writes x1, x2 and the bit at every strobe from the last one in reset on, and the model follows that record, starting each clock from the record's state and decision at the strobe before.
+   The modulator bench prints the RMS difference of x1 and x2 over the 256 strobes, and rows model_x1_agreement and model_x2_agreement hold them at every corner.
+   Shifted by one clock either way, the same comparison reads about 129 mV (x1) at tt, so strobe k of the model and of the record are the same clock.
+
+Second integrator short of its step on transistors
+   Following the record, the model as built reads 0.23 mV (x1) and 2.16 mV (x2) RMS at tt and 0.13 and 2.61 mV at fast_hot.
+   The x1 figures come mostly from the first clock after release, whose step on transistors differs from the model's by 3.5 mV at tt, and otherwise stay near 0.04 mV.
+   The x2 differences follow the step: a fit over each quarter of the record gives the transistors' x2 step 1.5 to 2.3 % short of the model's in both the x1 and the reference term, all through the record at fast_hot and from strobe 190 on at tt (0.2 to 0.5 mV RMS before it).
+   A second op-amp that settles short in phase 2 would do this, and the model's block run does not see it, but the cause is not analysed yet.
+   The x2 row is set above the model as built at every corner and below the model with a third of its bandwidth at tt, which leaves a narrow margin on both sides (see below).
+
+Model errors planted outside CI
+   Two model errors are patches in tests/faults/, applied by ``make model-errors`` to a copy of the tree, which then runs the whole modulator bench at tt.
+   They are not faults of the sign-off configuration, because a fault reruns its bench at every corner and each run of this bench holds a whole transistor record.

@@ -5,7 +5,8 @@ package provide measure 1.0
 # Refusals are thrown with the error code MEASURE. A caller can trap that code
 # and still see the stack of any other error.
 namespace eval ::measure {
-    namespace export number read_table check interpolate gain_table slope crossing noise_fit
+    namespace export number read_table check interpolate gain_table slope crossing noise_fit \
+        strobe_states rms_difference
 }
 
 proc ::measure::number {results key {bounds {}}} {
@@ -204,4 +205,51 @@ proc ::measure::noise_fit {name path} {
         check {$white > 0} "no white floor left under the flicker at $floor_frequency Hz"
     }
     return [list $white $coefficient $corner]
+}
+
+# x1 and x2 at the strobes first to 255, from the deck (index, time, x1, x2, bit) or the
+# model testbench (index, x1, x2)
+proc ::measure::strobe_states {path first} {
+    if {![file readable $path]} {
+        throw MEASURE "no strobe file $path"
+    }
+    set file [open $path]
+    set lines [split [string trim [read $file]] \n]
+    close $file
+    set states {}
+    foreach line $lines {
+        set row [regexp -all -inline {\S+} $line]
+        if {[llength $row] ni {3 5}} {
+            throw MEASURE "unreadable line in $path: $line"
+        }
+        foreach value $row {
+            if {![string is double -strict $value]} {
+                throw MEASURE "unreadable line in $path: $line"
+            }
+        }
+        if {[lindex $row 0] != $first + [llength $states]} {
+            throw MEASURE "strobe [lindex $row 0] out of order in $path"
+        }
+        if {[llength $row] == 5} {
+            lappend states [lrange $row 2 3]
+        } else {
+            lappend states [lrange $row 1 2]
+        }
+    }
+    if {[llength $states] != 256 - $first} {
+        throw MEASURE "[llength $states] strobes in $path"
+    }
+    return $states
+}
+
+# RMS of the difference of one column of two equally long lists of states
+proc ::measure::rms_difference {states reference column} {
+    if {[llength $states] != [llength $reference] || [llength $states] == 0} {
+        throw MEASURE "[llength $states] states against [llength $reference]"
+    }
+    set sum 0.0
+    foreach state $states other $reference {
+        set sum [expr {$sum + ([lindex $state $column] - [lindex $other $column]) ** 2}]
+    }
+    return [expr {sqrt($sum / [llength $states])}]
 }

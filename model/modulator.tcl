@@ -2,6 +2,7 @@
 
 set root [file normalize [file join [file dirname [info script]] ..]]
 source [file join $root model sinefit.tcl]
+source [file join $root model measure.tcl]
 
 foreach name {SIGNOFF_DIR SIGNOFF_HEADER SIGNOFF_NETLIST SIGNOFF_CORNER} {
     if {![info exists env($name)]} {
@@ -55,31 +56,11 @@ proc slurp {path} {
     return $text
 }
 
-# x1 and x2 at each strobe up to 255, as written by the deck (from the strobe in reset on,
-# with the bit) or by the testbench
-proc strobes {path columns first} {
-    set rows {}
-    foreach line [split [string trim [slurp $path]] \n] {
-        set row [regexp -all -inline {\S+} $line]
-        if {[llength $row] != $columns} {
-            fail "unreadable line in $path: $line"
-        }
-        foreach value $row {
-            if {![string is double -strict $value]} {
-                fail "unreadable line in $path: $line"
-            }
-        }
-        if {[lindex $row 0] != $first + [llength $rows]} {
-            fail "strobe [lindex $row 0] out of order in $path"
-        }
-        set x1 [lindex $row end-[expr {$columns == 5 ? 2 : 1}]]
-        set x2 [lindex $row end-[expr {$columns == 5 ? 1 : 0}]]
-        lappend rows [list $x1 $x2]
+proc states {path first} {
+    if {[catch {measure::strobe_states $path $first} result]} {
+        fail $result
     }
-    if {[llength $rows] != 256 - $first} {
-        fail "[llength $rows] strobes in $path"
-    }
-    return $rows
+    return $result
 }
 
 # transistor record: the modulator deck on the cells of this corner, with the block runs'
@@ -135,7 +116,7 @@ foreach line [split $transistor \n] {
         puts $line
     }
 }
-set transistor_states [lrange [strobes $transistor_strobes 5 -1] 1 end]
+set transistor_states [lrange [states $transistor_strobes -1] 1 end]
 
 # block parameters at this corner
 set start [ticks]
@@ -193,13 +174,9 @@ set quantization [sinefit::measure_bits [bits $quiet_bits] -fs 2e6 \
 set cpu_fit [expr {([ticks] - $start) / 100.0}]
 
 # model against the record, strobe by strobe
-set model_states [strobes $model_strobes 3 0]
-set sum1 0.0
-set sum2 0.0
-foreach measured $transistor_states modelled $model_states {
-    set sum1 [expr {$sum1 + ([lindex $modelled 0] - [lindex $measured 0]) ** 2}]
-    set sum2 [expr {$sum2 + ([lindex $modelled 1] - [lindex $measured 1]) ** 2}]
-}
+set model_states [states $model_strobes 0]
+set rms1 [measure::rms_difference $model_states $transistor_states 0]
+set rms2 [measure::rms_difference $model_states $transistor_states 1]
 set ones_model [figure $step ones]
 set ones_transistor [figure $transistor ones]
 
@@ -238,8 +215,8 @@ puts "comparator_offset_mv = [format %.3f [expr {1e3 * [param comparator_offset]
 puts "ones_model = $ones_model"
 puts "ones_transistor = $ones_transistor"
 puts "ones_error = [expr {$ones_model - $ones_transistor}]"
-puts "x1_rms_error_mv = [format %.2f [expr {1e3 * sqrt($sum1 / 256)}]]"
-puts "x2_rms_error_mv = [format %.2f [expr {1e3 * sqrt($sum2 / 256)}]]"
+puts "x1_rms_error_mv = [format %.2f [expr {1e3 * $rms1}]]"
+puts "x2_rms_error_mv = [format %.2f [expr {1e3 * $rms2}]]"
 puts "x1_peak_mv = [format %.1f [expr {1e3 * [figure $sine x1_peak]}]]"
 puts "x2_peak_mv = [format %.1f [expr {1e3 * [figure $sine x2_peak]}]]"
 puts "x1_margin_mv = [format %.1f $margin(1)]"

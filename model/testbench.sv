@@ -50,7 +50,7 @@ module testbench;
       if (found <= 0)
         break;
       if (found != 5 || index != follow_points - 1 || follow_points >= FOLLOW_SIZE
-          || (decision != 0 && decision != 1)) begin
+          || (decision !== 0 && decision !== 1)) begin
         $display("testbench: bad line %0d in %s", follow_points + 1, path);
         $fatal(1);
       end

@@ -90,7 +90,7 @@ Run the tests, as CI does:
 
     make test
 
-`make test` netlists every schematic from source into `build/`, draws and extracts the drawn cells (`make layout`), runs the tests of the layout rule script and then the script on `build/layout/ota1.gds`, runs the tests of the sine fit and of the model's block measurements, prints `signoff/pending`, and runs `signoff run` on both configurations: `signoff/ota1.toml` (kind analog, the first op-amp, with DRC, LVS and its rows on the extracted cells) and `signoff/alamid.toml` (every bench at tt, slow_cold and fast_hot, the modulator with its model, the calibration and the calibration logic with its flow).
+`make test` netlists every schematic from source into `build/`, draws and extracts the drawn cells (`make layout`), runs the tests of the layout rule script and then the script on `build/layout/ota1.gds`, runs the tests of the sine fit, of the model's block measurements and of the model following a transistor record, prints `signoff/pending`, and runs `signoff run` on both configurations: `signoff/ota1.toml` (kind analog, the first op-amp, with DRC, LVS and its rows on the extracted cells) and `signoff/alamid.toml` (every bench at tt, slow_cold and fast_hot, the modulator with its model, the calibration and the calibration logic with its flow).
 
 After `make test`, `make datasheet RUN="..."` rewrites the result tables of the datasheet and its plots from that run. It needs gnuplot (`apt-get install gnuplot-nox`) and rsvg-convert (`apt-get install librsvg2-bin`), which CI does not use.
 
@@ -105,8 +105,10 @@ It first runs the 256-clock transistor record at +0.2 V from reset (`benches/mod
 The deck also writes the differential x1 and x2 at each of the 256 strobes into the run folder.
 The bench then takes every parameter of the model from block simulations of the same cells at the same corner, run by `model/parameters.tcl` with the decks in `model/blocks/`, and writes them into its run folder.
 It runs the model on a -6 dBFS sine of 65 cycles in 2^17 samples (991.8 Hz) after 1024 clocks of start-up, with and without noise, and measures SNDR, SFDR, SNR and THD in fs/256 with the sine fit.
-Last, the model runs the same +0.2 V record from reset and is compared with the transistors in ones and in the RMS difference of x1 and x2 over the 256 strobes.
-The model's strobe k is the rising clock edge k + 1 after the release of reset, as in the deck, and both series were read side by side to confirm that they line up.
+Last, the model runs the same +0.2 V record from reset, once free for its ones, which are compared with the transistors' ones, and once following the transistor record.
+Following, the model starts each clock from the differential x1 and x2 and the bit that the deck wrote at the strobe before (from the last strobe in reset on), so each of the 256 strobes compares one clock of the model with one clock of the transistors, and the bench prints the RMS difference of x1 and of x2.
+Left free, the two loops part at the first decision taken on a few millivolts of x2 (strobe 15 at tt), after which x1 and x2 differ by about as much as they swing (127 and 164 mV RMS at tt) whatever the model's error.
+Strobe k of the model is the rising clock edge k + 1 after the release of reset, as in the deck; shifted by one clock either way, the RMS difference at tt rises from 0.09 to 129 mV (x1).
 
 The ones alone cannot show a wrong model, since almost any stable loop counts 160 ± 1 of 256 at +0.2 V.
 `make model-errors` applies each model error of `tests/faults/` (20 dB less gain in both op-amps, or a third of their unity-gain frequencies) to a copy of the tree in `build/model_errors/` and runs the modulator bench there at tt, outside CI.
@@ -178,5 +180,5 @@ The script exits with 1 when a figure misses its limit, and with 2 when the GDS 
 | model/ | the real-number model, its testbenches, the block decks and the scripts of the modulator and calibration benches, and the sine fit |
 | rtl/ | the calibration logic |
 | flow/ | the flow script of the calibration logic and its configuration |
-| tests/ | planted faults (tests/faults/), test inputs (tests/cases/) and the tests of layout/rules.py, of the sine fit and of the model's block measurements |
+| tests/ | planted faults and model errors (tests/faults/), test inputs (tests/cases/) and the tests of layout/rules.py, of the sine fit, of the model's block measurements and of the model following a record |
 | doc/ | datasheet with its plots and the scripts that write them, design review, design failures, crossings (written by `make crossings`) |
