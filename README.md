@@ -102,17 +102,17 @@ The op-amp noise densities come from .noise, so every noise figure of the model 
 
 The `modulator` bench (`model/modulator.tcl`) holds the whole modulator and its model at each corner.
 It first runs the 256-clock transistor record at +0.2 V from reset (`benches/modulator.sp` on the cells that signoff supplies) and prints its ones, density, decisions against x2, reset and release figures, power and the second summing node's common mode.
-The deck also writes the differential x1 and x2 at each of the 256 strobes into the run folder.
+The deck also writes the differential x1 and x2 and the bit at each strobe, from the last one in reset on, into the run folder.
 The bench then takes every parameter of the model from block simulations of the same cells at the same corner, run by `model/parameters.tcl` with the decks in `model/blocks/`, and writes them into its run folder.
 It runs the model on a -6 dBFS sine of 65 cycles in 2^17 samples (991.8 Hz) after 1024 clocks of start-up, with and without noise, and measures SNDR, SFDR, SNR and THD in fs/256 with the sine fit.
 Last, the model runs the same +0.2 V record from reset, once free for its ones, which are compared with the transistors' ones, and once following the transistor record.
 Following, the model starts each clock from the differential x1 and x2 and the bit that the deck wrote at the strobe before (from the last strobe in reset on), so each of the 256 strobes compares one clock of the model with one clock of the transistors, and the bench prints the RMS difference of x1 and of x2.
 Left free, the two loops part at the first decision taken on a few millivolts of x2 (strobe 15 at tt), after which x1 and x2 differ by about as much as they swing (127 and 164 mV RMS at tt) whatever the model's error.
-Strobe k of the model is the rising clock edge k + 1 after the release of reset, as in the deck; shifted by one clock either way, the RMS difference at tt rises from 0.09 to 129 mV (x1).
+Strobe k of the model is the rising clock edge k + 1 after the release of reset, as in the deck; shifted by one clock either way, the RMS difference of x1 at tt rises from 0.23 to about 129 mV.
 
 The ones alone cannot show a wrong model, since almost any stable loop counts 160 ± 1 of 256 at +0.2 V.
 `make model-errors` applies each model error of `tests/faults/` (20 dB less gain in both op-amps, or a third of their unity-gain frequencies) to a copy of the tree in `build/model_errors/` and runs the modulator bench there at tt, outside CI.
-Both runs fail the RMS rows, and their figures are in the Design failures document.
+At tt the gain error fails model_x1_agreement (0.49 mV against 0.35) and the bandwidth error fails model_x2_agreement, and the figures of both at every corner are in the Design failures document.
 
 The `calibration` bench (`model/calibration.tcl`) measures the first op-amp's offset at all 64 codes on transistors, with both loops closed at DC, for each corner and mismatch sample, fails a sample whose output common mode leaves VCMO by more than 50 mV, and runs the calibration logic on the model with that table.
 
