@@ -301,7 +301,7 @@ Ones agreement blind to a wrong model
    Shifted by one clock either way, the same comparison reads about 129 mV (x1) at tt, so strobe k of the model and of the record are the same clock.
 
 Second integrator short of its step on transistors
-   Following the record, the model as built reads 0.23 mV (x1) and 2.16 mV (x2) RMS at tt, 0.03 and 0.20 mV at slow_cold, and 0.13 and 2.61 mV at fast_hot (modulator bench runs of this branch at each corner).
+   Following the record, the model as built reads 0.23 mV (x1) and 2.16 mV (x2) RMS at tt, 0.03 and 0.20 mV at slow_cold, and 0.13 and 2.61 mV at fast_hot (modulator bench runs at each corner, drawn cells extracted and the rest from their schematics).
    The tt x1 figure comes mostly from the first clock after release, whose step on transistors differs from the model's by 3.5 mV, and otherwise x1 stays within about 0.04 mV.
    The x2 differences follow the step: a fit over each quarter of the record gives the transistors' x2 step 1.3 to 3 % short of the model's in both the x1 and the reference term, all through the record at fast_hot and from strobe 190 on at tt (0.2 to 0.5 mV RMS before it).
    A second op-amp that settles short in phase 2 would do this, and the model's block run does not see it, but the cause is not analysed yet (model_x2_step in the open items).
@@ -330,7 +330,7 @@ Model errors planted outside CI
         - 0.59, 2.08
         - 160
       * - a third of both unity-gain frequencies (model_bandwidth_low)
-        - BW_TT
+        - 0.23, 3.01
         - 0.41, 8.31
         - 0.12, 1.87
         - 161

@@ -112,7 +112,7 @@ Strobe k of the model is the rising clock edge k + 1 after the release of reset,
 
 The ones alone cannot show a wrong model, since almost any stable loop counts 160 ± 1 of 256 at +0.2 V.
 `make model-errors` applies each model error of `tests/faults/` (20 dB less gain in both op-amps, or a third of their unity-gain frequencies) to a copy of the tree in `build/model_errors/` and runs the modulator bench there at tt, outside CI.
-At tt the gain error fails model_x1_agreement (0.49 mV against 0.35) and the bandwidth error fails model_x2_agreement, and the figures of both at every corner are in the Design failures document.
+At tt the gain error fails model_x1_agreement (0.49 mV against 0.35) and the bandwidth error fails model_x2_agreement (3.01 mV against 2.8), and the figures of both at every corner are in the Design failures document.
 
 The `calibration` bench (`model/calibration.tcl`) measures the first op-amp's offset at all 64 codes on transistors, with both loops closed at DC, for each corner and mismatch sample, fails a sample whose output common mode leaves VCMO by more than 50 mV, and runs the calibration logic on the model with that table.
 
