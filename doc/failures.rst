@@ -333,7 +333,7 @@ Model read none of its parameters
 
 Model SNDR scattered with the start state
    The ideal loop at exactly 1 kHz (fs/2000) fell into repeating patterns that depend on its start state, and its SNDR scattered by 1.2 dB (one sigma) from seed to seed, more than the 1 dB that the noise budget keeps for the scatter of a fitted record.
-   Fix: the model bench uses 65 cycles in 2^17 samples (991.8 Hz) after 1024 clocks of start-up, where the ideal loop scatters by 0.40 dB.
+   Fix: the model runs 65 cycles in 2^17 samples (991.8 Hz) after 1024 clocks of start-up, where the ideal loop scatters by 0.40 dB.
 
 SNDR under 80 dB at fast_hot
    The model bench reads 79.36 dB at fast_hot, 80.34 dB at tt and 80.83 dB at slow_cold, with the first op-amp's noise estimated from .noise at 234 uV2 white and 214 uV2 flicker in the band at fast_hot, against budget lines of 60 and 30.
@@ -356,3 +356,51 @@ Planted DAC fault not seen by the calibration bench
 Reversed offset table refused as a failed measurement
    With the steering pairs swapped, the block script stopped on its own check that the offset rises from code 0 to code 63, so the calibration bench exited without a figure, which is no catch.
    Fix: the script takes a falling table as a result and checks only that every offset lies within 100 mV, and the calibration on the model shows the reversal.
+
+Ones agreement blind to a wrong model
+   At +0.2 V from reset the model and the transistors both count 160 or 161 of 256, and so do the model with 20 dB less gain in both op-amps and the model with a third of their unity-gain frequencies (tt, same record), so model_agreement passes almost any stable loop.
+   The first comparison of x1 and x2 let the model run free beside the transistor record, and it read 127 mV (x1) and 164 mV (x2) RMS at tt for the model as built.
+   The first step after release was 1.3 mV apart in x1, the second integrator took that up by about 1 mV a clock, and from strobe 15 on (x2 of 3.4 mV in the model against -12.7 mV in the transistors) the two loops took different decisions and x1 and x2 differed by as much as they swing.
+   Fix: the deck writes x1, x2 and the bit at every strobe from the last one in reset on, and the model follows that record, starting each clock from the record's state and decision at the strobe before.
+   The modulator bench prints the RMS difference of x1 and x2 over the 256 strobes, and rows model_x1_agreement and model_x2_agreement hold them at every corner.
+   Shifted by one clock either way, the same comparison reads about 129 mV (x1) at tt, so strobe k of the model and of the record are the same clock.
+
+Second integrator short of its step on transistors
+   Following the record, the model as built reads 0.23 mV (x1) and 2.16 mV (x2) RMS at tt, 0.03 and 0.20 mV at slow_cold, and 0.13 and 2.61 mV at fast_hot (modulator bench runs at each corner, drawn cells extracted and the rest from their schematics).
+   The tt x1 figure comes mostly from the first clock after release, whose step on transistors differs from the model's by 3.5 mV, and otherwise x1 stays within about 0.04 mV.
+   The x2 differences follow the step: a fit over each quarter of the record gives the transistors' x2 step 1.3 to 3 % short of the model's in both the x1 and the reference term, all through the record at fast_hot and from strobe 190 on at tt (0.2 to 0.5 mV RMS before it).
+   A second op-amp that settles short in phase 2 would do this, and the model's block run does not see it, but the cause is not analysed yet (model_x2_step in the open items).
+
+Model errors planted outside CI
+   Two model errors are patches in tests/faults/, applied by ``make model-errors`` to a copy of the tree, which then runs the whole modulator bench at tt.
+   They are not faults of the sign-off configuration, because a fault reruns its bench at every corner and each run of this bench holds a whole transistor record.
+   The rows are set from these figures: model_x1_agreement at 0.35 mV and model_x2_agreement at 2.8 mV.
+
+   .. list-table::
+      :header-rows: 1
+
+      * - model
+        - tt x1, x2 (mV)
+        - slow_cold x1, x2 (mV)
+        - fast_hot x1, x2 (mV)
+        - ones at tt
+      * - as built
+        - 0.23, 2.16
+        - 0.03, 0.20
+        - 0.13, 2.61
+        - 161 (160 on transistors)
+      * - 20 dB less gain in both op-amps (model_gain_low)
+        - 0.49, 1.94
+        - 0.36, 0.35
+        - 0.59, 2.08
+        - 160
+      * - a third of both unity-gain frequencies (model_bandwidth_low)
+        - 0.23, 3.01
+        - 0.41, 8.31
+        - 0.12, 1.87
+        - 161
+
+   The tt figures of the two errors come from runs of the whole bench in a patched copy of the tree, as ``make model-errors`` makes them, with the bench's run limit raised to 60 minutes in the copy because the record took 27 minutes on the machine that ran them.
+   The slow_cold and fast_hot figures of the two errors come from the patched model following the records of the runs of the model as built at those corners, without a new transistor record.
+   The gain error fails model_x1_agreement at all three corners, since each x1 step of the model then moves by about 0.4 mV RMS from the transistors' one.
+   The bandwidth error fails model_x2_agreement at tt and slow_cold, where the second op-amp settles in phase 2 with a few time constants to spare, but not at fast_hot, where the model with a third of its bandwidth even reads closer to the transistors' short x2 steps (1.87 against 2.61 mV), so the row's margin is narrow on both sides until the cause of those short steps is known.
