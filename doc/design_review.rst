@@ -105,7 +105,8 @@ The fixes and figures in this table come from schematic runs of the named benche
    * - 12
      - Whole-modulator runs stopped with "timestep too small", because a loose truncation tolerance let the step grow past the StrongARM's regeneration on a small input (slow_cold, x2 of -0.34 mV at 19.25 us), and one tt decision of 257 disagreed with x2.
      - high
-     - Every whole-modulator bench shares one step control that places breakpoints every 0.25 ns from 4 to 10.5 ns after each rising clock edge, with the default truncation tolerance elsewhere.
+     - Every whole-modulator bench shares one step control that places breakpoints every 0.25 ns around the strobe after each rising clock edge, with the default truncation tolerance elsewhere.
+       The records read the strobe's delay at their corner in a short run through reset and hold the breakpoints from 0.5 ns before the crossing of phase 1 to 1.75 ns after it; the startup bench keeps the fixed window from 4 to 10.5 ns.
      - ones_density at every corner, on runs that finish.
        The project's row decision_errors counts decisions against the sign of x2 above 1 mV at every corner.
    * - 13
