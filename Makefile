@@ -33,6 +33,7 @@ layout: $(LAYOUTS:%=build/layout/%.gds) $(LAYOUTS:%=build/layout/%.sim.spice)
 
 build/layout/%.gds: layout/%.tcl layout/draw.tcl layout/marks.py
 	@mkdir -p $(@D)
+	@rm -f $@
 	printf 'source layout/$*.tcl\nload $*\ngds write $@\nquit -noprompt\n' > build/layout/$*.run.tcl
 	$(MAGIC) build/layout/$*.run.tcl > build/layout/$*.log 2>&1 || { cat build/layout/$*.log; exit 1; }
 	@test -s $@ || { echo "magic wrote no $@"; cat build/layout/$*.log; exit 1; }

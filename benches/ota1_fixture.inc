@@ -7,8 +7,7 @@ vib2 vddb ib2 0
 * ota1 taken apart so that the loops can be broken
 xota vdd 0 gatep gaten outp outn ctlgate cmref ib1 x1p x1n trimcm ota
 xcmfb vdd 0 outp outn ctl cmref vcmo p1 p1b p2 p2b cmfb
-xtrim vdd 0 t0 t1 t2 t3 t4 t5 x1n x1p vcmi ibt trim_dac
-xtrimcm vdd 0 0 0 0 0 0 0 trimcm trimcm vcmi ibt trim_dac
+xtrim vdd 0 t0 t1 t2 t3 t4 t5 x1n x1p vcmi ibt trimcm trim_dac
 cwtrimcm trimcm 0 3f
 
 * mid code

@@ -250,8 +250,8 @@ N 1935 570 1935 600 {}
 N 1935 600 1920 600 {}
 T {M31} 1945 536 0 0 0.26 0.26 {weight=bold}
 T {4u/4u ng=2} 1945 554 0 0 0.22 0.22 {}
-T {fed by a replica of} 1935 428 0 0 0.2 0.2 {slant=italic}
-T {the trim dac} 1935 442 0 0 0.2 0.2 {slant=italic}
+T {fed by the trim dac} 1935 428 0 0 0.2 0.2 {slant=italic}
+T {copy on icm} 1935 442 0 0 0.2 0.2 {slant=italic}
 C {sg13g2_pr/sg13_lv_nmos.sym} 2060 570 0 0 {name=M33 l=4u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X hide_texts=true}
 N 2080 570 2095 570 {}
 N 2095 570 2095 600 {}

@@ -116,7 +116,7 @@ tag M15.G left 12
 
 # trim dac common-mode sink
 part nmos M32 1800 $bottom {D x1p G trimcm S vss B vss} {w 2u l 4u} -flip 1
-part nmos M31 1900 $bottom {D trimcm G trimcm S vss B vss} {w 4u l 4u ng 2} -comment {fed by a replica of the trim dac} -note {35 -142}
+part nmos M31 1900 $bottom {D trimcm G trimcm S vss B vss} {w 4u l 4u ng 2} -comment {fed by the trim dac copy on icm} -note {35 -142}
 part nmos M33 2060 $bottom {D x1n G trimcm S vss B vss} {w 2u l 4u}
 route M32.G M31.G
 route M31.G y510 x1920

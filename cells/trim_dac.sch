@@ -16,6 +16,7 @@ C {opin.sym} -1900 -480 0 0 {name=p9 lab=ia}
 C {opin.sym} -1900 -440 0 0 {name=p10 lab=ib}
 C {ipin.sym} -1900 -400 0 0 {name=p11 lab=vcmi}
 C {iopin.sym} -1900 -360 0 0 {name=p12 lab=ibias}
+C {opin.sym} -1900 -320 0 0 {name=p13 lab=icm}
 C {sg13g2_pr/sg13_lv_pmos.sym} -1500 -700 0 0 {name=M1 l=2u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} -1480 -670 0 1 {name=l1 lab=ibias}
 C {lab_pin.sym} -1520 -700 0 0 {name=l2 lab=ibias}
@@ -320,4 +321,16 @@ C {lab_pin.sym} 1740 -250 0 1 {name=l228 lab=vss}
 T {unit 1u/6u a finger, long l for matching} 140 -760 0 0 0.2 0.2 {}
 T {one finger a unit, same com voltage in every bit} 140 -610 0 0 0.2 0.2 {}
 T {minimum inverters} 140 -190 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1900 -700 0 0 {name=M51 l=6u w=63u ng=63 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1920 -670 0 1 {name=l229 lab=comcm}
+C {lab_pin.sym} 1880 -700 0 0 {name=l230 lab=vbp}
+C {lab_pin.sym} 1920 -730 0 1 {name=l231 lab=vdd}
+C {lab_pin.sym} 1920 -700 0 1 {name=l232 lab=vdd}
+T {ota1 sinks this back out of x1p and x1n} 1940 -760 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1900 -550 0 0 {name=M52 l=0.5u w=63u ng=63 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1920 -520 0 1 {name=l233 lab=icm}
+C {lab_pin.sym} 1880 -550 0 0 {name=l234 lab=vss}
+C {lab_pin.sym} 1920 -580 0 1 {name=l235 lab=comcm}
+C {lab_pin.sym} 1920 -550 0 1 {name=l236 lab=vdd}
+T {always on, so comcm sits where com0 to com5 do} 1940 -610 0 0 0.2 0.2 {}
 T {typed out by cells/trim_dac.tcl, edit that file} -1900 -880 0 0 0.2 0.2 {}

@@ -23,6 +23,7 @@ B 5 97.5 -2.5 102.5 2.5 {name=ia dir=out}
 B 5 97.5 17.5 102.5 22.5 {name=ib dir=out}
 B 5 -102.5 157.5 -97.5 162.5 {name=vcmi dir=in}
 B 5 -102.5 177.5 -97.5 182.5 {name=ibias dir=inout}
+B 5 97.5 37.5 102.5 42.5 {name=icm dir=out}
 L 4 -100 0 -80 0 {}
 T {vdd} -75 -6 0 0 0.15 0.15 {}
 L 4 -100 20 -80 20 {}
@@ -47,5 +48,7 @@ L 4 -100 160 -80 160 {}
 T {vcmi} -75 154 0 0 0.15 0.15 {}
 L 4 -100 180 -80 180 {}
 T {ibias} -75 174 0 0 0.15 0.15 {}
+L 4 80 40 100 40 {}
+T {icm} 75 34 0 1 0.15 0.15 {}
 T {@symname} -40 -45 0 0 0.2 0.2 {}
 T {@name} -40 225 0 0 0.2 0.2 {}

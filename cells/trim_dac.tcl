@@ -3,7 +3,7 @@ source [file join [file dirname [info script]] schematic.tcl]
 sheet trim_dac
 pins -1900 -800 {
     vdd inout vss inout t0 in t1 in t2 in t3 in t4 in t5 in
-    ia out ib out vcmi in ibias inout
+    ia out ib out vcmi in ibias inout icm out
 }
 
 # reference current from vcmi
@@ -42,5 +42,9 @@ for {set i 0} {$i < 6} {incr i} {
 text 140 -760 {unit 1u/6u a finger, long l for matching}
 text 140 -610 {one finger a unit, same com voltage in every bit}
 text 140 -190 {minimum inverters}
+
+# constant copy of the 63 units for the op-amp's trimcm diode
+device pmos M51 1900 -700 {D comcm G vbp S vdd B vdd} {w 63u l 6u ng 63} {ota1 sinks this back out of x1p and x1n}
+device pmos M52 1900 -550 {D icm G vss S comcm B vdd} {w 63u l 0.5u ng 63} {always on, so comcm sits where com0 to com5 do}
 
 save

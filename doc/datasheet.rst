@@ -918,4 +918,4 @@ First op-amp
 
 .. figure:: ota1_layout.png
 
-   Layout of ota1: the op-amp, its CMFB and the two trim DACs.
+   Layout of ota1: the op-amp, its CMFB and the trim DAC.

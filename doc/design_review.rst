@@ -112,7 +112,7 @@ The fixes and figures in this table come from schematic runs of the named benche
      - At cmctl = cmref the tail and the loads disagreed, so the CMFB left the second op-amp's outputs 11 mV above VCMO.
      - medium
      - The control device copies its reference at equal Vds, and the tail covers the loads at the driver's gate voltage.
-       A replica of the trim DAC sinks the trim current that the tail does not follow.
+       A 63-unit copy inside the trim DAC feeds a diode in the op-amp, which sinks the trim current that the tail does not follow.
      - Project rows opamp_cm_error and opamp_cm_error_2 (within 5 mV of VCMO), ota1_loop and ota2_loop at every corner.
    * - 15
      - The second op-amp's drivers kept only 16 to 28 mV of Vds - Vdsat at tt.

@@ -16,10 +16,7 @@ namespace eval ota1_layout {
         }}
         xtrim {trim_dac {
             vdd vdd vss vss t0 t0 t1 t1 t2 t2 t3 t3 t4 t4 t5 t5 ia x1n ib x1p vcmi vcmi ibias ibtrim
-        }}
-        xtrimcm {trim_dac {
-            vdd vdd vss vss t0 vss t1 vss t2 vss t3 vss t4 vss t5 vss ia trimcm ib trimcm
-            vcmi vcmi ibias ibtrim
+            icm trimcm
         }}
     }
     variable ports {vdd vss inp inn outp outn vcmo vcmi p1 p1b p2 p2b ibias ibtrim t0 t1 t2 t3 t4 t5}
@@ -426,18 +423,17 @@ proc ota1_layout::draw {} {
     set units [units]
     units microns
 
-    # floorplan: cmfb above the op-amp and the trim dacs below it
+    # floorplan: cmfb above the op-amp and the trim dac below it
     set turn_ota [orient_for [common_edge ota {outp outn cmctl cmref}] north]
     if {[turn_edge [common_edge ota {x1p x1n trimcm}] $turn_ota 0] ne "south"} {
-        error "ota1: the op-amp's pins toward cmfb and toward the trim dacs are not on opposite edges"
+        error "ota1: the op-amp's pins toward cmfb and toward the trim dac are not on opposite edges"
     }
     set turn_cmfb [orient_for [common_edge cmfb {outp outn cmctl cmref}] south]
-    set turn_trim [orient_for [common_edge trim_dac {ia ib}] north]
+    set turn_trim [orient_for [common_edge trim_dac {ia ib icm}] north]
     set bias_edge [turn_edge [common_edge trim_dac {vcmi ibias}] $turn_trim 0]
 
     set north [facing {xamp north xcmfb south} [list xamp $turn_ota xcmfb $turn_cmfb]]
-    set south [facing {xamp south xtrim north xtrimcm north} \
-        [list xamp $turn_ota xtrim $turn_trim xtrimcm $turn_trim]]
+    set south [facing {xamp south xtrim north} [list xamp $turn_ota xtrim $turn_trim]]
     set gap_north [expr {2 * $reach + ([llength $north] + 1) * $pitch}]
     set gap_south [expr {2 * $reach + ([llength $south] + 1) * $pitch}]
 
@@ -453,29 +449,11 @@ proc ota1_layout::draw {} {
     }
     put xcmfb cmfb $turn_cmfb 0 [expr {$centre - $own}] [expr {$ay2 + $gap_north}]
 
-    # Trim dacs side by side, xtrim under x1p and x1n. Where vcmi and ibias
-    # leave on a side edge, one dac is mirrored so that both face a channel
-    # between them.
+    # trim dac centred under x1p and x1n
     lassign [size trim_dac $turn_trim] tw th
     set centre [expr {([lindex [anchor xamp x1p] 2] + [lindex [anchor xamp x1n] 2]) / 2.0}]
-    set between 4.0
-    if {$bias_edge in {east west}} {
-        set inner_nets [facing [list xtrim $bias_edge xtrimcm $bias_edge] \
-            [list xtrim $turn_trim xtrimcm $turn_trim]]
-        set between [expr {2 * $reach + ([llength $inner_nets] + 1) * $pitch}]
-    }
     set ty [expr {$ay1 - $gap_south - $th}]
-    set tx [expr {$centre - $tw / 2.0}]
-    if {[lindex [anchor xamp trimcm] 2] < $centre} {
-        set order [list xtrimcm [expr {$tx - $tw - $between}] xtrim $tx]
-    } else {
-        set order [list xtrim $tx xtrimcm [expr {$tx + $tw + $between}]]
-    }
-    set mirror_left [expr {$bias_edge eq "west"}]
-    set mirror_right [expr {$bias_edge eq "east"}]
-    lassign $order left left_x right right_x
-    put $left trim_dac $turn_trim $mirror_left $left_x $ty
-    put $right trim_dac $turn_trim $mirror_right $right_x $ty
+    put xtrim trim_dac $turn_trim 0 [expr {$centre - $tw / 2.0}] $ty
     load ota1
 
     # endpoints of every net
@@ -489,7 +467,7 @@ proc ota1_layout::draw {} {
         }
     }
 
-    # rings and outline around cells, channels and the bus below the trim dacs
+    # rings and outline around cells, channels and the bus below the trim dac
     set x1 1e9
     set y1 1e9
     set x2 -1e9
@@ -538,7 +516,7 @@ proc ota1_layout::draw {} {
     # channel below the op-amp
     set members {}
     set nets {}
-    foreach {instance side} {xamp south xtrim north xtrimcm north} {
+    foreach {instance side} {xamp south xtrim north} {
         foreach {pin net} [lindex [dict get $instances $instance] 1] {
             if {[edge $instance $pin] eq $side} {
                 lappend members [list $instance $pin]
@@ -551,26 +529,7 @@ proc ota1_layout::draw {} {
     channel x xamp $nets [expr {$ay1 - $reach - $pitch}] -$pitch \
         [dict create members $members exits $ports ends [list west east $middle]]
 
-    # between the trim dacs, out through the bottom
-    if {$bias_edge in {east west}} {
-        set members {}
-        set nets {}
-        foreach {instance side} [list $left east $right west] {
-            foreach {pin net} [lindex [dict get $instances $instance] 1] {
-                if {[edge $instance $pin] eq $side} {
-                    lappend members [list $instance $pin]
-                    if {$net ni $nets} {
-                        lappend nets $net
-                    }
-                }
-            }
-        }
-        set gap_x [expr {[lindex [dict get $place $left] 2] + $reach + $pitch}]
-        channel y $left $nets $gap_x $pitch \
-            [dict create members $members exits $ports ends {south south 0} toward south]
-    }
-
-    # bus below the trim dacs for vcmi and ibtrim
+    # bus below the trim dac for vcmi and ibtrim
     if {$bias_edge eq "south"} {
         set members {}
         foreach net {vcmi ibtrim} {

@@ -402,18 +402,91 @@ proc trim_dac::build {} {
     select clear
     rect m1 149.2 [expr {$res_y + 24.9}] 150.0 28.0
 
+    # common-mode copy above the array: 63 units of 1u/6u in four rows, then
+    # the always-on cascode, 63 fingers of 1u/0.5u
+    set copy_x 1.0
+    set copy_y [expr {$rail_top + 0.9}]
+    set copy_rows {16 16 16 15}
+    set unit_pitch 6.38
+    set vbp_x 107.3
+    set vss_x 108.5
+    foreach n $copy_rows {
+        set y $copy_y
+        draw::place D sg13_lv_pmos $copy_x $y w 1 l 6 nf $n topc 1 botc 0 guard 0 viasrc 0 viadrn 0 viagate 0
+        rect m1 [expr {$copy_x + 0.67}] [expr {$y + 1.45}] [expr {$vbp_x + 0.15}] [expr {$y + 1.61}]
+        for {set k 0} {$k <= $n} {incr k} {
+            stack [expr {$copy_x + 0.46 + $unit_pitch * $k}] [expr {$y + 0.81}] 1 2 0.3
+        }
+        set copy_y [expr {$copy_y + $pitch_y}]
+    }
+    set first_row [expr {$rail_top + 0.9}]
+    set last_row [expr {$copy_y - $pitch_y}]
+    set cascode_y [expr {$last_row + 2.6}]
+    set cascode_x [expr {$vss_x - 1.4 - (0.88 * 63 + 0.92)}]
+
+    # unit sources to the vdd rail, drains up to comcm
+    set fingers [tcl::mathfunc::max {*}$copy_rows]
+    for {set k 0} {$k <= $fingers} {incr k} {
+        set xs [expr {$copy_x + 0.46 + $unit_pitch * $k}]
+        set reach $last_row
+        foreach n $copy_rows {
+            if {$k > $n} {
+                set reach [expr {$reach - $pitch_y}]
+            }
+        }
+        if {$k % 2 == 0} {
+            vline m2 $xs $rail_top [expr {$reach + 0.81}] 0.26
+            stack $xs $rail_top 2 3 0.3
+        } else {
+            vline m2 $xs [expr {$first_row + 0.81}] [expr {$cascode_y - 0.35}] 0.26
+            stack $xs [expr {$cascode_y - 0.35}] 1 2 0.3
+        }
+    }
+
+    # gates of the four rows to vbp, down to its bus on m4
+    vline m1 $vbp_x [expr {$first_row + 1.45}] [expr {$last_row + 1.61}] 0.3
+    stack $vbp_x [expr {$first_row + 1.53}] 1 4
+    vline m4 $vbp_x [expr {$first_row + 1.53}] $bus(vbp) 0.3
+    stack $vbp_x $bus(vbp) 3 4
+
+    # cascode: even fingers on comcm below, odd ones on icm above
+    set icm_y [expr {$cascode_y + 2.3}]
+    draw::place D sg13_lv_pmos $cascode_x $cascode_y w 1 l 0.5 nf 63 topc 1 botc 0 guard 0 viasrc 0 viadrn 0 viagate 0
+    for {set k 0} {$k <= 63} {incr k} {
+        set xs [expr {$cascode_x + 0.33 + 0.88 * $k}]
+        if {$k % 2 == 0} {
+            rect m1 $xs [expr {$cascode_y - 0.5}] [expr {$xs + 0.26}] [expr {$cascode_y + 0.4}]
+        } else {
+            set xc [expr {$xs + 0.13}]
+            stack $xc [expr {$cascode_y + 0.81}] 1 2 0.3
+            vline m2 $xc [expr {$cascode_y + 0.81}] $icm_y 0.26
+            stack $xc $icm_y 2 3 0.3
+        }
+    }
+    hline m1 [expr {$copy_x + 6.69}] [expr {$cascode_x + 0.88 * 63 + 0.59}] [expr {$cascode_y - 0.35}] 0.3
+    hline m3 0 [expr {$cascode_x + 0.88 * 63 + 0.46}] $icm_y 0.4
+
+    # cascode gate to vss, down to the bus extended left of the amplifier
+    rect m1 [expr {$cascode_x + 0.67}] [expr {$cascode_y + 1.45}] [expr {$vss_x + 0.15}] [expr {$cascode_y + 1.61}]
+    stack $vss_x [expr {$cascode_y + 1.53}] 1 4
+    vline m4 $vss_x [expr {$cascode_y + 1.53}] $bus(vss) 0.3
+    stack $vss_x $bus(vss) 3 4
+    hline m3 [expr {$vss_x - 0.2}] 109.5 $bus(vss) 0.4
+    rect nwell 0.6 $tap_high [expr {$vss_x - 0.5}] [expr {$icm_y + 0.5}]
+
     # ports
-    set top [expr {$rail_top + 0.4}]
+    set top [expr {$icm_y + 0.5}]
     foreach {net xp} {vcmi 135.6 ibias 136.4} {
         vline m2 $xp $bus($net) $top 0.3
         stack $xp $bus($net) 2 3
     }
-    pin vdd m3 0 [expr {$rail_top - 0.4}] 1.0 $top 1
+    pin vdd m3 0 [expr {$rail_top - 0.4}] 1.0 [expr {$rail_top + 0.4}] 1
     pin vss m1 0 0 1.0 0.6 2
     pin ia m1 0 [expr {$row_a - 0.5}] 0.5 [expr {$row_a - 0.2}] 9
     pin ib m1 0 [expr {$row_b - 0.5}] 0.5 [expr {$row_b - 0.2}] 10
     pin vcmi m2 135.45 [expr {$top - 0.3}] 135.75 $top 11
     pin ibias m2 136.25 [expr {$top - 0.3}] 136.55 $top 12
+    pin icm m3 0 [expr {$icm_y - 0.2}] 0.3 [expr {$icm_y + 0.2}] 13
 }
 
 if {[cellname list exists trim_dac] ne "0"} {

@@ -19,6 +19,9 @@ ibias ibias vss 2u
 via ia 0 0.35
 vib ib 0 0.35
 
+* trimcm, the op-amp's diode that sinks the common-mode copy
+vicm icm 0 0.36
+
 * code pins, bit i of the swept code
 vcode code 0 0
 bt0 st0 0 v = v(vdd)*(floor(v(code)/1+0.01) - 2*floor(v(code)/2+0.01))
@@ -34,11 +37,11 @@ rt4 st4 t4 50
 bt5 st5 0 v = v(vdd)*(floor(v(code)/32+0.01) - 2*floor(v(code)/64+0.01))
 rt5 st5 t5 50
 
-x1 vdd vss t0 t1 t2 t3 t4 t5 ia ib vcmi ibias trim_dac
+x1 vdd vss t0 t1 t2 t3 t4 t5 ia ib vcmi ibias icm trim_dac
 
 .control
 set num_threads=1
-save i(via) i(vib) i(vsupply)
+save i(via) i(vib) i(vicm) i(vsupply)
 dc vcode 0 63 1
 let idiff = i(via) - i(vib)
 let isupply = -i(vsupply)
@@ -52,11 +55,13 @@ let idiff_32_na = 1e9*idiff[32]
 let idiff_63_na = 1e9*idiff[63]
 let dnl_lsb = vecmax(dnl)
 let supply_ua = 1e6*vecmax(isupply)
+let icm_units = mean(i(vicm))/iu
 echo "iu_na = $&iu_na"
 echo "idiff_0_na = $&idiff_0_na"
 echo "idiff_32_na = $&idiff_32_na"
 echo "idiff_63_na = $&idiff_63_na"
 echo "dnl_lsb = $&dnl_lsb"
 echo "supply_ua = $&supply_ua"
+echo "icm_units = $&icm_units"
 .endc
 .end

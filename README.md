@@ -29,7 +29,7 @@ A six-bit current DAC trims the first op-amp's offset after every reset.
 ## Results
 
 The datasheet (doc/datasheet.rst) holds every row at every corner, written by `doc/results.tcl` from the CI run of commit 2630e7f on a clean clone, with the source of each figure: the model, the schematic, the extracted layout (layout), or a whole-circuit run of drawn and schematic cells together (mixed).
-The first op-amp (ota, cmfb, both trim DACs and ota1), the op-amp and CMFB of the second integrator and the bias are simulated from their extracted layout, and the clock generator, comparator, references and switches from their schematics.
+The first op-amp (ota, cmfb, the trim DAC and ota1), the op-amp and CMFB of the second integrator and the bias are simulated from their extracted layout, and the clock generator, comparator, references and switches from their schematics.
 The model's noise figures are estimates from .noise, since ngspice's devices are silent in a transient.
 The rows of the specification from that run (the run of 4288d7f before it gave the same figures):
 
@@ -132,9 +132,9 @@ The first op-amp and the bias are drawn in Magic with the kit's device generator
 |---|---|---|
 | ota | input pair M10 to M13 in ABBA order between two dummies, interleaved loads, each nulling device beside its replica, Cc on TopMetal1 stacks | 104.0 x 96.3 |
 | cmfb | sense and share capacitors in matched pairs, eight transmission gates | 37.0 x 49.7 |
-| trim_dac | 95 unit fingers of 1u/6u in a common-centroid array inside a ring of dummies, R1 as 13 legs of 23u, C1 | 160.2 x 55.1 |
+| trim_dac | 95 unit fingers of 1u/6u in a common-centroid array inside a ring of dummies, R1 as 13 legs of 23u, C1, and above the array the 63-unit copy for trimcm in four rows with its cascode | 160.2 x 66.7 |
 | bias | the beta multiplier with M3 split about M4, its output mirrors beside M4, R1 as 5 legs of 17u | 73.7 x 22.9 |
-| ota1 | one ota, one cmfb and the two trim_dac instances, with supply rings | 136.2 x 357.4 |
+| ota1 | one ota, one cmfb and one trim_dac, with supply rings | 119.3 x 358.9 |
 
 ![ota1 layout](doc/ota1_layout.png)
 
