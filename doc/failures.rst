@@ -228,6 +228,11 @@ Trim unit current lower on the drawn resistor
    R1 is drawn as 13 legs of 23 um in series, because a single 299 um leg does not fit the cell. With the schematic's single 299u resistor the trim_dac bench read iu = 61.855 nA at tt, and on the extracted cell 61.181 nA (1.1 % lower), since each leg adds its own two heads.
    Fix: the schematic holds the same 13 legs of 23u, and the trim_dac bench at tt reads 61.181 nA on both.
 
+Stale ota1 layout after a stopped script
+   The first ota1 script with a single trim DAC stopped on its own check that ia, ib and icm lie on one edge of trim_dac, because the icm pin, 0.5 um wide and 0.3 um below the top of the cell, ran further along the north edge than along the west one.
+   Magic still exited with 0, so make kept the GDS of the earlier run with two DACs, and signoff extract on ota1 failed LVS with 9 MIM capacitors against 8 and 147 MOS devices against 100.
+   Fix: the icm pin is 0.3 um wide, so it lies on the west edge, and make deletes a cell's GDS before Magic draws it, so a script that stops leaves no GDS and its rule fails.
+
 First integrator swing margin short
    The swing benches at slow_cold left x1 70.2 mV (+0.4 V) and 61.9 mV (-0.4 V) from the limits where the output devices leave saturation, against 80 mV.
    Rescaling the loop alone (a1 from 1/4 to 1/6 with Ci1 at twenty-four units, a2 from 1/2 to 3/4 with Cs2 at three units, which leaves x2 and the noise transfer as they were) gave 55.5 and 71.3 mV.
