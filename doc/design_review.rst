@@ -179,3 +179,17 @@ The fixes and figures in this table come from schematic runs of the named benche
      - medium
      - The modulator bench drives the model with 65 cycles in 2^17 samples (991.8 Hz) after 1024 clocks of start-up, where the ideal loop scatters by 0.40 dB.
      - The bit-path case of the sine-fit tests holds the ideal loop at this record within 84 to 86 dB, and the modulator bench prints sqnr_db beside sndr_db at every corner (printed).
+   * - 25
+     - A clean clone failed CI on a machine of the project's kind: the tt records of the modulator and model benches and both trim-direction records stopped at the 30-minute run limit, and the run used 340 CPU minutes.
+       The model bench simulated again the +0.2 V record that the modulator bench runs at every corner.
+     - high
+     - The modulator bench runs its record once and then the block runs and the model, and the two trim-direction records are gone, since the trim and calibration benches drive ota1 as it is wired.
+       The records use the KLU solver, a strobe window read at their own corner and decoupled references, and ota1 holds one trim DAC instead of two.
+     - The README gives the CPU minutes of every bench, the longest run and the wall time of the last clean-clone CI run, and the record's cost beside the landed one.
+       The record's 40 % target and the 10-minute run limit stand open where they are missed (modulator_cpu_budget).
+   * - 26
+     - The agreement in ones cannot see a wrong model, because at +0.2 V from reset the count is 160 plus or minus 1 for almost any stable loop.
+     - medium
+     - The modulator bench follows the transistor record with the model, clock by clock from the record's state at the strobe before, and compares x1 and x2 at each of the 256 strobes.
+     - Project rows model_x1_agreement and model_x2_agreement at every corner.
+       A model with 20 dB less gain fails the x1 row and a model with a third of its bandwidth the x2 row (``make model-errors``, recorded among the design failures).

@@ -199,6 +199,21 @@ First decision of a record made on zero
    Counts stay within one, but the swing extremes follow the sequence of bits, and two records can only be compared point by point when their first bits agree.
    Not changed, since the effect stays within the rows.
 
+Record cost, strobe window and reference decoupling
+   The fixed window of strobe breakpoints ran from 4 to 10.5 ns after every rising clock edge, but phase 1 crosses half the supply 5.7 ns after the edge at fast_hot, 6.8 ns at tt and 9.4 ns at slow_cold, and the bit moves 0.4 to 0.6 ns after the crossing.
+   Most of the window was therefore spent away from the regeneration, and at slow_cold it ended only 1.1 ns after the crossing.
+   On the first 25 us at tt, a window of twelve breakpoints around the crossing took 75,578 Newton iterations against 82,073, with x1 and x2 at every clock within 0.015 mV of the fixed window's run.
+   The reference bond wires rang for about 26 timepoints at each opening and closing of the reference switches, and 10 pF from each reference to ground brought the same span to 71,021 iterations.
+   A 25 ns step limit on top saved another 3 % but moved x1 by 0.57 mV and x2 by 9.7 mV at the end of phase 2, and a 50 ns limit changed 9 of 40 decisions, so the 10 ns limit stays.
+   Fix: the records read the delay of phase 1 at their corner in a short run through the first clocks of reset and place ten breakpoints from 0.5 ns before the crossing to 1.75 ns after it (strobe_window.inc), and refgen decouples each reference with four 2.4 pF units.
+   With KLU as well, the modulator deck took 375,751 iterations at tt against 436,044 as landed and counted 159, 161 and 160 ones at tt, slow_cold and fast_hot with no decision against x2 and the same power, reset and release figures.
+
+Record cost, one trim DAC
+   The second trim DAC in ota1 only sank the first DAC's constant 63 units into trimcm, and it held 47 MOS devices, 13 rppd legs and a MIM of the extracted cell.
+   Fix: the trim DAC copies its 63 units through a mirror and an always-on cascode into its own icm output, which ota1 wires to trimcm, and the extracted ota1 holds 100 MOS devices instead of 147.
+   The op-amp's trimcm node moved by 0.27 mV, ota1's supply current fell by 2 uA at tt, and the trim range rows moved by under 0.2 mV.
+   The modulator record at tt took 1270.7 CPU seconds against 1521.9 for the same deck with two DACs, both run at the same time.
+
 Reset leaves the output common mode off VCMO
    With the common-mode loop open in reset, the outputs of the first op-amp sat 427 mV above VCMO at tt, 539 mV below it at slow_cold and 671 mV above it at fast_hot, and those of the second op-amp 498 to 681 mV above it (modulator bench).
    After release the first summing node needed 18 to 22 clocks, and the second 9 to 14, to stay within 10 mV of VCMI.
