@@ -54,6 +54,20 @@ xloadt obt obt vdds vdds sg13_lv_pmos w=4u l=1u
 set num_threads=1
 save vdd xbias.degen xdut.xbias.degen xdut.x1p xdut.x1n xdut.x2p xdut.x2n
 + xdut.xint1.sump xdut.xint1.sumn xdut.xint2.sump xdut.xint2.sumn xdut.vcmo xdut.vcmi
+* Through the supply ramp phase 1 comes late: at slow_cold it crosses half the supply 11.5 ns
+* after the clock edge at 1.0 V and 20 ns at 0.84 V, past the window of strobe_steps.inc,
+* where a regeneration stepped over stopped the run at 9.26 us. The window here runs to 24 ns.
+alter @vstrobe[pwl] = [ 0 0
++ 4n 0 4.25n 0 4.5n 0 4.75n 0 5n 0 5.25n 0 5.5n 0 5.75n 0 6n 0
++ 6.25n 0 6.5n 0 6.75n 0 7n 0 7.25n 0 7.5n 0 7.75n 0 8n 0 8.25n 0
++ 8.5n 0 8.75n 0 9n 0 9.25n 0 9.5n 0 9.75n 0 10n 0 10.25n 0 10.5n 0
++ 10.75n 0 11n 0 11.25n 0 11.5n 0 11.75n 0 12n 0 12.25n 0 12.5n 0 12.75n 0
++ 13n 0 13.25n 0 13.5n 0 13.75n 0 14n 0 14.25n 0 14.5n 0 14.75n 0 15n 0
++ 15.25n 0 15.5n 0 15.75n 0 16n 0 16.25n 0 16.5n 0 16.75n 0 17n 0 17.25n 0
++ 17.5n 0 17.75n 0 18n 0 18.25n 0 18.5n 0 18.75n 0 19n 0 19.25n 0 19.5n 0
++ 19.75n 0 20n 0 20.25n 0 20.5n 0 20.75n 0 21n 0 21.25n 0 21.5n 0 21.75n 0
++ 22n 0 22.25n 0 22.5n 0 22.75n 0 23n 0 23.25n 0 23.5n 0 23.75n 0 24n 0
++ 500n 0 ]
 tran 20n 34u 0 10n
 rusage all
 

@@ -214,6 +214,12 @@ Record cost, one trim DAC
    The op-amp's trimcm node moved by 0.27 mV, ota1's supply current fell by 2 uA at tt, and the trim range rows moved by under 0.2 mV.
    The modulator record at tt took 1270.7 CPU seconds against 1521.9 for the same deck with two DACs, both run at the same time.
 
+Start-up run stopped in the supply ramp
+   With the KLU solver and the decoupled references, the startup bench stopped at slow_cold at 9.26 us with "timestep too small" on the node of the vrefp bond wire (CI run of commit 2a8be20).
+   The supply stood at 1.0 V of its ramp there, and phase 1 crossed half of it 11.5 ns after the clock edge at 9.25 us, past the fixed strobe window that ends at 10.5 ns (20 ns after the edge at 0.84 V), so the comparator regenerated under a step that grew with the truncation error and the run stopped 1.1 ns later.
+   The same run finished without KLU, without the decoupling, and with the window taken to 16 ns, so the earlier records had stepped over these late strobes of the ramp without stopping.
+   Fix: the startup bench holds its breakpoints from 4 to 24 ns after each rising edge.
+
 Reset leaves the output common mode off VCMO
    With the common-mode loop open in reset, the outputs of the first op-amp sat 427 mV above VCMO at tt, 539 mV below it at slow_cold and 671 mV above it at fast_hot, and those of the second op-amp 498 to 681 mV above it (modulator bench).
    After release the first summing node needed 18 to 22 clocks, and the second 9 to 14, to stay within 10 mV of VCMI.
