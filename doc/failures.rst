@@ -214,6 +214,14 @@ Record cost, one trim DAC
    The op-amp's trimcm node moved by 0.27 mV, ota1's supply current fell by 2 uA at tt, and the trim range rows moved by under 0.2 mV.
    The modulator record at tt took 1270.7 CPU seconds against 1521.9 for the same deck with two DACs, both run at the same time.
 
+Record at 71 % of the landed one
+   The target for a 256-clock record is 40 % of the CPU time of the record as landed (commit 5f2a9d3), measured side by side.
+   In the CI run of commit e152bbc the tt record took 1044.8 CPU seconds, and the landed tt record, run beside it on the same machine, 1475.7, so the record costs 71 % of the landed one (73 % in the CI run of 2a8be20 with the same deck, 1069.9 against 1456.3).
+   The three changes are the KLU solver (5.6 % of the first 25 us), the strobe window per corner with decoupled references (375,751 against 436,044 Newton iterations for the whole tt record), and one trim DAC (16.5 % of a record at the same load), each with its own entry above.
+   The trapezoidal rule would take about 30 % more off, but it rings on the first integrator's summing nodes, and step limits above 10 ns move x1 and x2 at the end of phase 2 by up to 9.7 mV.
+   The device loads of about 350 MOS devices and 26 rppd set the cost of every Newton iteration, so a record near 40 % would need about half the devices or half the iterations of a clock.
+   Open (modulator_cpu_budget).
+
 Start-up run stopped in the supply ramp
    With the KLU solver and the decoupled references, the startup bench stopped at slow_cold at 9.26 us with "timestep too small" on the node of the vrefp bond wire (CI run of commit 2a8be20).
    The supply stood at 1.0 V of its ramp there, and phase 1 crossed half of it 11.5 ns after the clock edge at 9.25 us, past the fixed strobe window that ends at 10.5 ns (20 ns after the edge at 0.84 V), so the comparator regenerated under a step that grew with the truncation error and the run stopped 1.1 ns later.

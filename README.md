@@ -28,62 +28,61 @@ A six-bit current DAC trims the first op-amp's offset after every reset.
 
 ## Results
 
-The datasheet (doc/datasheet.rst) holds every row at every corner, written by `doc/results.tcl` from the CI run of commit 2630e7f on a clean clone, with the source of each figure: the model, the schematic, the extracted layout (layout), or a whole-circuit run of drawn and schematic cells together (mixed).
+The datasheet (doc/datasheet.rst) holds every row at every corner, written by `doc/results.tcl` from the CI run of commit e152bbc on a clean clone, with the source of each figure: the model, the schematic, the extracted layout (layout), or a whole-circuit run of drawn and schematic cells together (mixed).
 The first op-amp (ota, cmfb, the trim DAC and ota1), the op-amp and CMFB of the second integrator and the bias are simulated from their extracted layout, and the clock generator, comparator, references and switches from their schematics.
+The model's rows come from the modulator bench, which runs the transistor record and then the model at the same corner.
 The model's noise figures are estimates from .noise, since ngspice's devices are silent in a transient.
-The rows of the specification from that run (the run of 4288d7f before it gave the same figures):
+The rows of the specification from that run:
 
 | row | limit | source | tt | slow_cold | fast_hot |
 |---|---|---|---|---|---|
-| SNDR, -6 dBFS, OSR 128 | at least 80 dB | model | 80.27 | 81.24 | 79.39 (open) |
-| input offset after calibration | within 1.0 mV | model, offsets from the layout | 0.283 | 0.314 | 0.265 |
-| the same over 20 mismatch seeds at each corner | within 1.0 mV | model, offsets from the layout | -0.163 to 0.573 over all 60 | | |
-| trim range, mid code to top and bottom to mid | at least 15 mV | layout | 17.7, 18.2 | 19.8, 20.4 | 16.5, 17.0 |
+| SNDR, -6 dBFS, OSR 128, seed 1 | at least 80 dB | model | 79.93 (open) | 80.91 | 79.77 (open) |
+| input offset after calibration | within 1.0 mV | model, offsets from the layout | 0.284 | 0.315 | 0.268 |
+| the same over 20 mismatch seeds at each corner | within 1.0 mV | model, offsets from the layout | -0.160 to 0.588 over all 60 | | |
+| trim range, mid code to top and bottom to mid | at least 15 mV | layout | 17.7, 18.3 | 19.8, 20.5 | 16.6, 17.2 |
 | first op-amp DC gain | at least 60 dB | layout | 68.9 | 70.3 | 66.6 |
 | first op-amp phase margin, integrator load | at least 55 deg | layout | 74.6 | 78.4 | 71.1 |
-| ones density, +0.2 V, 256 clocks | 0.605 to 0.645 | mixed | 0.625 | 0.629 | 0.625 |
-| power | at most 0.65 mW at tt | mixed | 0.322 | | |
-| model minus transistors, ones of 256 | within 3 | model, mixed | 1 | -1 | 0 |
-| SNDR and SFDR stretch | 86 and 92 dB | model | 80.27, 90.76 | 81.24, 91.76 | 79.39, 89.66 |
+| ones density, +0.2 V, 256 clocks | 0.605 to 0.645 | mixed | 0.621 | 0.625 | 0.625 |
+| power | at most 0.65 mW at tt | mixed | 0.320 | | |
+| model minus transistors, ones of 256 | within 3 | model, mixed | 2 | 0 | 0 |
+| SNDR and SFDR stretch | 86 and 92 dB | model | 79.93, 90.77 | 80.91, 91.76 | 79.77, 89.65 |
 | calibration logic: failures, unknowns after reset | 0 | Icarus | 0, 0 | | |
 | calibration logic routed: setup and hold slack, slow and fast, 5 % derate | at least 0 ns | OpenROAD | 446.7, 0.587, 448.6, 0.174 | | |
 | calibration logic: violations after detailed routing | 0 | OpenROAD | 0 | | |
 
-The SNDR row misses at fast_hot because the first op-amp's noise is over its budget lines (216 uV2 white and 214 uV2 flicker in the band against 60 and 30).
+The SNDR row misses at tt and fast_hot because the first op-amp's noise is over its budget lines (216 uV2 white and 214 uV2 flicker in the band at fast_hot against 60 and 30).
 With those two lines at the budget the model reads 82.4 to 82.6 dB at tt.
+A fitted record scatters by about 0.5 dB from seed to seed, and the tt figure read 80.27 dB in the run before the references were decoupled and the second trim DAC was replaced, with block parameters that agree to four digits.
 The three sizing attempts on the op-amp's noise are in the Design failures document, and chopping the first op-amp waits for its design review.
+The model follows the transistor record clock by clock within 0.04 to 0.42 mV RMS in x1 and 0.24 to 2.45 mV in x2 (rows model_x1_agreement and model_x2_agreement), and the tt figure of x1 misses its 0.35 mV because of the first clock after release alone.
 Rows marked open, and every other open item, stand in `signoff/pending` with their reasons.
 `signoff/ota1.toml` ends in SIGNOFF PASS: DRC and LVS of ota, cmfb, trim_dac, bias and ota1 are clean, its three locked rows hold on the extracted cells, and its planted layout fault (a missing TopVia1 under both Cc top plates) is caught by LVS.
 The crossings outside CI are recorded in the Crossings document in doc/, which `make crossings` writes; they ran on the schematic before the cells were drawn.
 
-Single-thread run time of each bench in the same run, which bounds its CPU time from above, 243 minutes in all for `signoff/alamid.toml` and 2 minutes for `signoff/ota1.toml`, 36 minutes of wall time on 8 cores:
+## Run time
 
-| bench | runs | minutes |
-|---|---|---|
-| model (block runs, model, its own 256-clock transistor record) | 3 | 56.2 |
-| modulator | 3 | 53.0 |
-| swing_positive, swing_negative | 2 | 30.4 |
-| trim | 63 | 23.1 |
-| calibration | 63 | 14.5 |
-| startup | 3 | 13.4 |
-| comparator_offset | 20 | 4.6 |
-| ota1_loop, ota2_loop, ota1_noise, comparator | 12 | 9.9 |
-| cal_flow, cal_logic | 2 | 2.6 |
-| clockgen, trim_dac, bias, refgen, tgate | 75 | 1.6 |
+A clean clone of commit e152bbc ran `.ci/run` with an empty HOME in 29.2 minutes of wall time on 8 cores and used 150.6 CPU minutes (user and system time from `/usr/bin/time -v` around the whole script).
+The budget of 120 CPU minutes, 10 minutes a run and 30 minutes of wall time holds on a machine where the landed tt record (commit 5f2a9d3) takes 16 minutes.
+On this machine that record, run beside the CI run, took 24.6 CPU minutes, so the limits scale by 1.54 to 184.5 CPU minutes, 15.4 minutes a run and 46 minutes of wall time.
+The CPU and wall time hold, but the modulator bench (about 20 CPU minutes a corner) and the two swing records (17 minutes each) run past 15.4 minutes, which stands open as modulator_cpu_budget.
 
-The budget of 200 CPU minutes is exceeded, because a 256-clock record takes 15 to 19 minutes against its 7, which stands open (ci_cpu_budget and modulator_cpu_budget in `signoff/pending`).
-That run also spent 33.7 minutes on two whole-modulator records of the trim direction at codes 0 and 63, which have been removed since.
-The trim and calibration benches have changed since as well, so their lines in the table await the next full run.
-One nominal run of each on the extracted layout, single thread on a shared machine, took these ngspice CPU seconds at commit 5f2a9d3 and now, with the same figures:
+Minutes of each bench in that run, summed over its runs from the times of its run folder's files, which bounds the CPU time from above on a loaded machine:
 
-| bench | tt | slow_cold | fast_hot |
+| bench | runs | minutes | longest run |
 |---|---|---|---|
-| trim at 5f2a9d3 (settling transient and 3 operating points) | 36.7 | 39.6 | 39.4 |
-| trim now (3 operating points) | 3.0 | 6.3 | 2.0 |
-| calibration offset sweep at 5f2a9d3 (3 fresh operating points after the sweep) | 6.4 | 12.3 | 4.7 |
-| calibration offset sweep now (1 fresh operating point after the sweep) | 5.6 | 8.8 | 4.0 |
+| modulator (record, block runs, model) | 3 | 67.1 | 22.7 |
+| startup | 3 | 22.4 | 7.7 |
+| swing_positive, swing_negative | 2 | 34.5 | 17.3 |
+| calibration | 63 | 15.8 | 0.6 |
+| comparator_offset | 20 | 7.4 | 0.6 |
+| ota1_loop, ota2_loop, ota1_noise, comparator | 12 | 12.8 | 1.4 |
+| cal_flow, cal_logic | 2 | 3.6 | 3.1 |
+| trim | 63 | 2.3 | 0.1 |
+| clockgen, trim_dac, bias, refgen, tgate | 75 | 2.4 | 0.4 |
 
-A `signoff sim` of the trim bench with all 63 runs (3 corners and 20 samples at each) took 3.1 CPU minutes on two cores.
+The modulator bench counts its own CPU time: 1044.8, 963.9 and 1023.3 seconds for the record at tt, slow_cold and fast_hot, about 40 for the block runs, 102 for the two model runs of 2^17 clocks and 9 for the sine fits.
+The tt record costs 71 % of the landed one (1044.8 against 1475.7 CPU seconds for the landed tt record run beside it), against a target of 40 %.
+The KLU solver, a strobe window read at each record's own corner, decoupled references and one trim DAC in place of two made the difference, and the Design failures document gives each change with what it saved and the changes that were tried and not kept.
 
 ## Use
 
