@@ -225,7 +225,7 @@ Status is signoff's own verdict. Rows still missed stand in the project's list o
 
 .. results begin
 
-The tables below are written by doc/results.tcl from the CI run of commit 2630e7f on a clean clone (2026-12-26).
+The tables below are written by doc/results.tcl from the CI run of commit e152bbc.
 A range gives the least and greatest of the mismatch samples, with their count in parentheses.
 
 .. list-table::
@@ -241,21 +241,21 @@ A range gives the least and greatest of the mismatch samples, with their count i
    * - ones density, +0.2 V differential input, 256 clocks, whole modulator on transistors
      - at least 0.605, at most 0.645
      - mixed
-     - 0.625
+     - 0.621
      - 
      - 
      - met on the schematic
    * - ones density, +0.2 V differential input, 256 clocks, whole modulator on transistors
      - at least 0.605, at most 0.645
      - mixed
+     - 0.621
      - 0.625
-     - 0.629
      - 0.625
      - met on the schematic
    * - supply power of the whole modulator over the 256-clock record, on transistors
      - at most 0.65 mW
      - mixed
-     - 0.322
+     - 0.32
      - 
      - 
      - met on the schematic
@@ -278,7 +278,7 @@ A range gives the least and greatest of the mismatch samples, with their count i
      - layout
      - 57.5
      - 53.2
-     - 56.5
+     - 56.4
      - met
    * - second op-amp differential loop phase margin with its integrator load
      - at least 55 deg
@@ -306,42 +306,42 @@ A range gives the least and greatest of the mismatch samples, with their count i
      - layout
      - 17.7
      - 19.8
-     - 16.5
+     - 16.6
      - met
    * - input-referred offset shift from the bottom code to the mid code, on transistors
      - at least 15 mV
      - layout
-     - 18.2
-     - 20.4
-     - 17
+     - 18.3
+     - 20.5
+     - 17.2
      - met
    * - input offset after the start-up calibration, model with transistor-measured offsets
      - at least -1.0, at most 1.0 mV
      - model, offsets from the layout
-     - 0.283
-     - 0.314
-     - 0.265
+     - 0.284
+     - 0.315
+     - 0.268
      - met
    * - input offset after the start-up calibration over mismatch
      - at least -1.0, at most 1.0 mV
      - model, offsets from the layout
-     - -0.138 to 0.573 (20)
-     - -0.163 to 0.426 (20)
-     - -0.0457 to 0.44 (20)
+     - 0.0089 to 0.53 (20)
+     - -0.0999 to 0.588 (20)
+     - -0.16 to 0.471 (20)
      - met
    * - SNDR, -6 dBFS 1 kHz sine, OSR 128, on the model; noise from .noise, an estimate
      - at least 80 dB
      - model
-     - 80.3
-     - 81.2
-     - 79.4
+     - 79.9
+     - 80.9
+     - 79.8
      - missed on the schematic
    * - SNDR stretch, on the model
      - at least 86 dB (stretch)
      - model
-     - 80.3
-     - 81.2
-     - 79.4
+     - 79.9
+     - 80.9
+     - 79.8
      - missed on the schematic (stretch)
    * - SFDR stretch, on the model
      - at least 92 dB (stretch)
@@ -352,9 +352,9 @@ A range gives the least and greatest of the mismatch samples, with their count i
      - missed on the schematic (stretch)
    * - model minus transistors, ones over the same 256-clock record
      - at least -3, at most 3 ones
-     - model
-     - 1
-     - -1
+     - model, mixed
+     - 2
+     - 0
      - 0
      - met on the schematic
    * - self-checking bench of the calibration logic around the model
@@ -406,20 +406,6 @@ A range gives the least and greatest of the mismatch samples, with their count i
      - 
      - 
      - met
-   * - ones of 256 at code 0 with cal asserted and +0.2 V applied, whole modulator on transistors
-     - at least 118, at most 138 ones
-     - mixed
-     - 124.0
-     - 
-     - 
-     - met on the schematic
-   * - ones of 256 at code 63 with cal asserted and +0.2 V applied, whole modulator on transistors
-     - at least 118, at most 138 ones
-     - mixed
-     - 130.0
-     - 
-     - 
-     - met on the schematic
    * - decisions whose bit disagrees with the sign of x2 at the strobe while |x2| is at least 1 mV, +0.2 V record
      - at most 0
      - mixed
@@ -430,16 +416,16 @@ A range gives the least and greatest of the mismatch samples, with their count i
    * - first op-amp output common mode less VCMO, late in reset
      - at least -50, at most 50 mV
      - mixed
-     - -1.6
-     - 1.51
-     - -4.78
+     - -1.69
+     - 1.47
+     - -4.81
      - met on the schematic
    * - second op-amp output common mode less VCMO, late in reset
      - at least -50, at most 50 mV
      - mixed
-     - -1.95
-     - 0.808
-     - -3.92
+     - -2.03
+     - 0.783
+     - -3.91
      - met on the schematic
    * - clocks after release until the first summing-node common mode stays within 10 mV of VCMI
      - at most 2 clocks
@@ -458,16 +444,16 @@ A range gives the least and greatest of the mismatch samples, with their count i
    * - first op-amp output common mode less VCMO, late in reset after the supply ramp
      - at least -50, at most 50 mV
      - mixed
-     - -2.87
-     - -0.148
-     - -5.78
+     - -3.01
+     - -0.19
+     - -5.81
      - met on the schematic
    * - second op-amp output common mode less VCMO, late in reset after the supply ramp
      - at least -50, at most 50 mV
      - mixed
-     - -3.23
-     - -0.372
-     - -4.92
+     - -3.37
+     - -0.419
+     - -4.91
      - met on the schematic
    * - clocks after release until the first summing-node common mode stays within 10 mV of VCMI, after the supply ramp
      - at most 2 clocks
@@ -494,35 +480,35 @@ A range gives the least and greatest of the mismatch samples, with their count i
      - at least 0.23, at most 0.27
      - mixed
      - 
-     - 0.25
+     - 0.254
      - 
      - met on the schematic
    * - raw margin of the first op-amp outputs to the saturation limits of their output devices, +0.4 V record; the 80 mV are the room that the -6 dBFS sine needs beyond a DC input
      - at least 80 mV
      - mixed
      - 
-     - 149.6
+     - 163.8
      - 
      - met on the schematic
    * - raw margin of the first op-amp outputs to the saturation limits of their output devices, -0.4 V record; the 80 mV are the room that the -6 dBFS sine needs beyond a DC input
      - at least 80 mV
      - mixed
      - 
-     - 165.7
+     - 167.9
      - 
      - met on the schematic
    * - raw margin of the second op-amp outputs to the saturation limits of their output devices, +0.4 V record; the 150 mV are the room that the -6 dBFS sine needs beyond a DC input
      - at least 150 mV
      - mixed
      - 
-     - 189.9
+     - 152.0
      - 
      - met on the schematic
    * - raw margin of the second op-amp outputs to the saturation limits of their output devices, -0.4 V record; the 150 mV are the room that the -6 dBFS sine needs beyond a DC input
      - at least 150 mV
      - mixed
      - 
-     - 214.4
+     - 203.9
      - 
      - met on the schematic
    * - first op-amp DC gain budget
@@ -556,9 +542,9 @@ A range gives the least and greatest of the mismatch samples, with their count i
    * - trim step referred to the modulator input
      - at least 0.5, at most 0.6 mV
      - layout
-     - 0.57
-     - 0.639
-     - 0.532
+     - 0.572
+     - 0.64
+     - 0.536
      - missed
    * - bias settled from its zero-current state on a steady supply
      - at most 10 us
@@ -592,8 +578,8 @@ A range gives the least and greatest of the mismatch samples, with their count i
      - at most 0.5 LSB
      - layout
      - 4.12e-05
-     - 1.97e-06
-     - 7.88e-06
+     - 2.02e-06
+     - 7.95e-06
      - met on the schematic
    * - reference switch on-resistance at 0.2 and 1.0 V
      - at most 2000 ohm
@@ -668,30 +654,30 @@ A range gives the least and greatest of the mismatch samples, with their count i
    * - worst differential non-linearity of the trim DAC over 64 codes, over mismatch
      - at most 0.5 LSB
      - layout
-     - 0.04 to 0.243 (20)
-     - 0.0472 to 0.292 (20)
-     - 0.0332 to 0.195 (20)
+     - 0.0551 to 0.244 (20)
+     - 0.0677 to 0.297 (20)
+     - 0.0431 to 0.194 (20)
      - met on the schematic
    * - room left at the nearer end of the trim range once the offset is trimmed out, over mismatch
      - at least 3 mV
      - layout
-     - 15.9 to 18.1 (20)
-     - 17.6 to 20.7 (20)
-     - 15 to 16.9 (20)
+     - 16.1 to 18.6 (20)
+     - 17.8 to 21.6 (20)
+     - 15 to 17 (20)
      - met
    * - first op-amp input offset at the mid code, one sigma over mismatch
      - at most 2.5 mV (sigma)
      - layout
      - 
+     - 1.01 (worst, sigma of 20 samples)
      - 
-     - 0.936 (worst, sigma of 20 samples)
      - met
    * - first op-amp white noise sampled in both phases, in the band, input-referred, differential (0.6e-10 V2 line of the noise budget)
      - at most 60 uV2
      - layout
-     - 200.1
+     - 200.2
      - 141.5
-     - 287.3
+     - 287.4
      - missed
    * - first op-amp flicker noise from 30 Hz to fs/256, input-referred, differential (0.3e-10 V2 line of the noise budget)
      - at most 30 uV2
@@ -703,9 +689,9 @@ A range gives the least and greatest of the mismatch samples, with their count i
    * - first op-amp output common mode minus VCMO, settled in the clocked loop with the switched-capacitor CMFB
      - at least -5, at most 5 mV
      - layout
-     - 0.674
+     - 0.672
      - 2.91
-     - -2.37
+     - -2.4
      - met
    * - second op-amp output common mode minus VCMO, settled in the clocked loop with the switched-capacitor CMFB
      - at least -5, at most 5 mV
@@ -742,10 +728,10 @@ A range gives the least and greatest of the mismatch samples, with their count i
      - 2.09
      - 2.18
      - met on the schematic
-   * - first op-amp supply current with its CMFB, Rz replica and both trim DACs
+   * - first op-amp supply current with its CMFB, Rz replica and trim DAC
      - at most 200 uA
      - layout
-     - 164.0
+     - 162.0
      - 
      - 
      - met
@@ -759,23 +745,23 @@ A range gives the least and greatest of the mismatch samples, with their count i
    * - SNDR, -6 dBFS sine, OSR 128, on the model, against the 81.0 dB total of the noise budget
      - at least 81 dB
      - model
-     - 80.3
-     - 81.2
-     - 79.4
+     - 79.9
+     - 80.9
+     - 79.8
      - missed on the schematic
    * - first op-amp output range left at the peaks of x1 on the -6 dBFS sine, model with the range that its block run measured
      - at least 0 mV
      - model
-     - 135.8
-     - 193.6
-     - 13
+     - 136.1
+     - 192.3
+     - 14
      - met on the schematic
    * - second op-amp output range left at the peaks of x2 on the -6 dBFS sine, model with the range that its block run measured
      - at least 0 mV
      - model
-     - 130.5
-     - 176.2
-     - 22.1
+     - 131.2
+     - 172.4
+     - 25.7
      - met on the schematic
    * - first op-amp differential output slew in phase 2 with its integrator load, the slower direction
      - at least 5 V/us
@@ -791,6 +777,20 @@ A range gives the least and greatest of the mismatch samples, with their count i
      - 3.53
      - 11
      - missed on the schematic
+   * - model minus transistors, RMS of the differential x1 over the 256 strobes of the +0.2 V record, each clock of the model started from the record's x1, x2 and bit at the strobe before
+     - at most 0.35 mV
+     - model, mixed
+     - 0.42
+     - 0.04
+     - 0.13
+     - missed on the schematic
+   * - model minus transistors, RMS of the differential x2 over the 256 strobes of the +0.2 V record, each clock of the model started from the record's x1, x2 and bit at the strobe before
+     - at most 2.8 mV
+     - model, mixed
+     - 2.11
+     - 0.24
+     - 2.45
+     - met on the schematic
 
 First op-amp rows side by side: the extracted layout from the same run, and the schematic from ``signoff sim signoff/ota1.toml ota1_loop --schematic`` (``make datasheet``), whose drawn cells carry no wire estimates.
 
@@ -825,10 +825,10 @@ First op-amp rows side by side: the extracted layout from the same run, and the 
      - at least 45 deg
      - 57.2
      - 57.5
-     - 53.5
+     - 53.4
      - 53.2
      - 56.1
-     - 56.5
+     - 56.4
 
 .. results end
 
@@ -842,7 +842,7 @@ The noisy model adds the same terms as seeded samples, together with those of th
 
 .. noise begin
 
-Written by doc/results.tcl from the CI run of commit 2630e7f on a clean clone (2026-12-26).
+Written by doc/results.tcl from the CI run of commit e152bbc.
 
 .. list-table::
    :header-rows: 1
@@ -852,9 +852,9 @@ Written by doc/results.tcl from the CI run of commit 2630e7f on a clean clone (2
      - slow_cold
      - fast_hot
    * - quantization
-     - 280
-     - 267
-     - 286
+     - 212
+     - 320
+     - 218
    * - kT/C of Cs1
      - 108
      - 76
@@ -868,17 +868,17 @@ Written by doc/results.tcl from the CI run of commit 2630e7f on a clean clone (2
      - 131
      - 214
    * - SNR, noisy model (dB)
-     - 80.3
-     - 81.3
-     - 79.4
+     - 80.0
+     - 81.0
+     - 79.8
    * - THD, noisy model (dB)
-     - -99.6
-     - -101.0
-     - -99.7
+     - -99.5
+     - -100.4
+     - -99.2
    * - SNDR, noisy model (dB)
-     - 80.3
-     - 81.2
-     - 79.4
+     - 79.9
+     - 80.9
+     - 79.8
 
 .. noise end
 
