@@ -4,8 +4,8 @@
 * crosses half the supply and the comparator regenerates at every corner. ngspice never steps
 * across a breakpoint and restarts at a tenth of the spacing after each one, so the StrongARM
 * regenerates under steps of at most 0.1 ns. Elsewhere the step follows the truncation error
-* at the default tolerance. The records narrow this window to their corner (strobe_window.inc);
-* the startup deck keeps it, since its supply is still ramping when the window would be read.
+* at the default tolerance. The records narrow this window to their corner (strobe_window.inc),
+* and the startup deck widens it to 24 ns for the late strobes of its supply ramp.
 * KLU factors the matrix in 60 % of the time of the default solver and takes the same steps.
 * It breaks .noise, so only the whole-modulator benches use it.
 vstrobe strobe_steps 0 pwl(0 0

@@ -208,6 +208,16 @@ proc ::measure::noise_fit {name path} {
 }
 
 # x1 and x2 at the strobes first to 255, from the deck (index, time, x1, x2, bit) or the
+
+# CPU ticks (1/100 s) of this process and of every child it has waited for
+proc ::measure::cpu_ticks {} {
+    set file [open /proc/self/stat]
+    set stat [read $file]
+    close $file
+    set fields [split [string trim [string range $stat [expr {[string last ")" $stat] + 2}] end]]]
+    return [expr {[lindex $fields 11] + [lindex $fields 12] + [lindex $fields 13] + [lindex $fields 14]}]
+}
+
 # model testbench (index, x1, x2)
 proc ::measure::strobe_states {path first} {
     if {![file readable $path]} {

@@ -22,15 +22,6 @@ proc fail {message} {
     exit 1
 }
 
-# CPU seconds of this process and of every child it has waited for
-proc ticks {} {
-    set file [open /proc/self/stat]
-    set stat [read $file]
-    close $file
-    set fields [split [string trim [string range $stat [expr {[string last ")" $stat] + 2}] end]]]
-    return [expr {[lindex $fields 11] + [lindex $fields 12] + [lindex $fields 13] + [lindex $fields 14]}]
-}
-
 proc run {args} {
     if {[catch {exec {*}$args 2>@1} output]} {
         puts stderr $output
@@ -65,7 +56,7 @@ proc states {path first} {
 
 # transistor record: the modulator deck on the cells of this corner, with the block runs'
 # start-up file (one thread and the kit's OSDI models)
-set start [ticks]
+set start [measure::cpu_ticks]
 run tclsh [file join $root model parameters.tcl] -init-only $work
 set deck [file join $work record.sp]
 set out [open $deck w]
@@ -105,7 +96,7 @@ foreach line [split $transistor \n] {
         fail "\"[string trim $line]\" in the transistor record"
     }
 }
-set cpu_record [expr {([ticks] - $start) / 100.0}]
+set cpu_record [expr {([measure::cpu_ticks] - $start) / 100.0}]
 
 foreach name {ones density decision_errors x2_min_mv cm1_reset_mv cm2_reset_mv
               sum1_clocks sum2_clocks power_mw sum2_cm_mv} {
@@ -119,9 +110,9 @@ foreach line [split $transistor \n] {
 set transistor_states [lrange [states $transistor_strobes -1] 1 end]
 
 # block parameters at this corner
-set start [ticks]
+set start [measure::cpu_ticks]
 set blocks [run tclsh [file join $root model parameters.tcl] $work]
-set cpu_blocks [expr {([ticks] - $start) / 100.0}]
+set cpu_blocks [expr {([measure::cpu_ticks] - $start) / 100.0}]
 set params [file join $work params.txt]
 
 # one value a key; the gain and offset tables are not needed here
@@ -146,7 +137,7 @@ proc param {key} {
 # there on x1 and x2 differ by as much as they swing, whatever the model's error. Following,
 # the model starts each clock from the state and the decision of the record at the strobe
 # before, so each strobe compares one clock of the model with one clock of the transistors.
-set start [ticks]
+set start [measure::cpu_ticks]
 set binary [file join $work model.vvp]
 run iverilog -g2012 -o $binary [file join $root model alamid.sv] [file join $root model testbench.sv]
 
@@ -161,17 +152,17 @@ set quiet [run vvp -n $binary +params=$params +clocks=$clocks \
 set step [run vvp -n $binary +params=$params +level=0.2 +clocks=256]
 run vvp -n $binary +params=$params +level=0.2 +clocks=256 +follow=$transistor_strobes \
     +strobes=$model_strobes
-set cpu_model [expr {([ticks] - $start) / 100.0}]
+set cpu_model [expr {([measure::cpu_ticks] - $start) / 100.0}]
 
 proc bits {path} {
     return [split [string trim [slurp $path]] \n]
 }
-set start [ticks]
+set start [measure::cpu_ticks]
 set result [sinefit::measure_bits [bits $sine_bits] -fs 2e6 -fin $frequency -band 7812.5 \
     -skip $skip -spectrum [file join $work spectrum.txt]]
 set quantization [sinefit::measure_bits [bits $quiet_bits] -fs 2e6 \
     -fin $frequency -band 7812.5 -skip $skip]
-set cpu_fit [expr {([ticks] - $start) / 100.0}]
+set cpu_fit [expr {([measure::cpu_ticks] - $start) / 100.0}]
 
 # model against the record, strobe by strobe
 set model_states [states $model_strobes 0]

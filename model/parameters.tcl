@@ -83,14 +83,6 @@ if {$init_only} {
     exit 0
 }
 
-proc child_ticks {} {
-    set file [open /proc/self/stat]
-    set stat [read $file]
-    close $file
-    set fields [split [string trim [string range $stat [expr {[string last ")" $stat] + 2}] end]]]
-    return [expr {[lindex $fields 13] + [lindex $fields 14]}]
-}
-
 # One deck a run: the corner's header, the cells and the deck body. Returns its result lines
 # as a dict of lists. The log must show every analysis finished: ngspice carries on through
 # a failed analysis or measure in a control section, so its errors are looked for here.
@@ -108,12 +100,12 @@ proc run_deck {name} {
     close $file
     file delete {*}[glob -nocomplain -directory $dir ${name}_*.txt]
 
-    set start [child_ticks]
+    set start [measure::cpu_ticks]
     set here [pwd]
     cd $dir
     set status [catch {exec ngspice -b $deck >& $log} message]
     cd $here
-    dict set cpu $name [expr {([child_ticks] - $start) / 100.0}]
+    dict set cpu $name [expr {([measure::cpu_ticks] - $start) / 100.0}]
     if {$status} {
         fail "$name: ngspice stopped ($message), see $log"
     }
