@@ -24,31 +24,6 @@ rusage all
 .include decisions.inc
 
 .control
-* differential x1 and x2 at each strobe and the bit decided there, from the last strobe
-* in reset on, read by the model comparison
-let x1 = v(xdut.x1p) - v(xdut.x1n)
-let x2 = v(xdut.x2p) - v(xdut.x2n)
-let half = v(vdd)[length(v(vdd)) - 1] / 2
-let k = -1
-while k lt 256
-  let tclock = 5.25u + k * 500n
-  let tstrobe = -1
-  meas tran tstrobe when v(xdut.p1)=$&half rise=1 td=$&tclock > /dev/null
-  if tstrobe lt tclock
-    echo "no strobe after $&tclock s"
-    quit 1
-  end
-  meas tran x1_strobe find x1 at=$&tstrobe > /dev/null
-  meas tran x2_strobe find x2 at=$&tstrobe > /dev/null
-  let tbit = tclock + 190n
-  meas tran bit_late find v(bit) at=$&tbit > /dev/null
-  let one = bit_late gt half
-  echo "$&k $&tstrobe $&x1_strobe $&x2_strobe $&one" >> strobes.txt
-  let k = k + 1
-end
-.endc
-
-.control
 * output common modes in the last phase 1 before release
 let cm1 = (v(xdut.x1p) + v(xdut.x1n)) / 2 - v(xdut.vcmo)
 let cm2 = (v(xdut.x2p) + v(xdut.x2n)) / 2 - v(xdut.vcmo)
