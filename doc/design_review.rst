@@ -106,7 +106,7 @@ The fixes and figures in this table come from schematic runs of the named benche
      - Whole-modulator runs stopped with "timestep too small", because a loose truncation tolerance let the step grow past the StrongARM's regeneration on a small input (slow_cold, x2 of -0.34 mV at 19.25 us), and one tt decision of 257 disagreed with x2.
      - high
      - Every whole-modulator bench shares one step control that places breakpoints every 0.25 ns around the strobe after each rising clock edge, with the default truncation tolerance elsewhere.
-       The records read the strobe's delay at their corner in a short run through reset and hold the breakpoints from 0.5 ns before the crossing of phase 1 to 1.75 ns after it; the startup bench keeps the fixed window from 4 to 10.5 ns.
+       The records read the strobe's delay at their corner in a short run through reset and hold the breakpoints from 0.5 ns before the crossing of phase 1 to 1.75 ns after it; the startup bench holds them from 4 to 24 ns, since its supply ramp delays the strobe.
      - ones_density at every corner, on runs that finish.
        The project's row decision_errors counts decisions against the sign of x2 above 1 mV at every corner.
    * - 13
@@ -193,3 +193,8 @@ The fixes and figures in this table come from schematic runs of the named benche
      - The modulator bench follows the transistor record with the model, clock by clock from the record's state at the strobe before, and compares x1 and x2 at each of the 256 strobes.
      - Project rows model_x1_agreement and model_x2_agreement at every corner.
        A model with 20 dB less gain fails the x1 row and a model with a third of its bandwidth the x2 row (``make model-errors``, recorded among the design failures).
+   * - 27
+     - The datasheet did not say that a modulator run needs fine time points through the comparator's regeneration; with ngspice's usual steps, decisions go against x2.
+     - low
+     - Operating conditions state the benches' step control.
+     - Text only; no bench.
