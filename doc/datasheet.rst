@@ -165,7 +165,8 @@ Operating conditions
      - MHz
 
 The benches drive the IP as a system would: 1 kΩ on each signal input, 10 Ω and 1 nH on each reference, and 50 Ω with 1 ns edges on the clock and logic pins.
-Transient runs of the modulator place time points 0.25 ns apart through the comparator's regeneration after each rising clock edge, from 4 to 10.5 ns (benches/strobe_steps.inc), from 0.5 ns before to 1.75 ns after the point where phase 1 crosses half the supply at the run's corner in the records (benches/strobe_window.inc), and from 4 to 24 ns in the startup bench, whose supply ramp delays the strobe, because with longer steps there ngspice can resolve the latch against its input.
+Transient runs of the modulator need time points 0.25 ns apart through the comparator's regeneration after each rising clock edge, because with longer steps there ngspice can resolve the latch against its input.
+The benches place them from 4 to 10.5 ns after the edge (benches/strobe_steps.inc); the records narrow that to 2.25 ns around the strobe read at their corner (benches/strobe_window.inc), and the startup bench widens it to 24 ns, since its supply ramp delays the strobe.
 Corners are tt (1.2 V, 27 C), slow_cold (ss, 1.08 V, -40 C, passives wcs) and fast_hot (ff, 1.32 V, 125 C, passives bcs).
 
 Operation

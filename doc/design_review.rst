@@ -194,7 +194,7 @@ The fixes and figures in this table come from schematic runs of the named benche
      - Project rows model_x1_agreement and model_x2_agreement at every corner.
        A model with 20 dB less gain fails the x1 row and a model with a third of its bandwidth the x2 row (``make model-errors``, recorded among the design failures).
    * - 27
-     - The datasheet did not say that a modulator run needs fine time points through the comparator's regeneration; with ngspice's usual steps, decisions go against x2.
+     - The datasheet did not say that a modulator run needs fine time points through the comparator's regeneration; with ngspice's usual steps a run can decide against x2.
      - low
      - Operating conditions state the benches' step control.
      - Text only; no bench.
